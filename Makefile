@@ -1,0 +1,60 @@
+SHELL := /bin/bash
+.ONESHELL:
+.SHELLFLAGS := -e -o pipefail -c
+
+PYTHON ?= python3
+CORNER ?= typ
+NOISE_CORNER ?= slow
+TEMP ?=
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+TEMP_ARG := $(if $(TEMP),--temp $(TEMP),)
+
+.PHONY: all netlists rtl typ cal inl noise buffer comp model test signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 when a kit symbol is missing, so the word it leaves in the netlist stops the build
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	mkdir -p build/xschem $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem/tmp.$* $<
+	if grep -q "IS MISSING" build/xschem/tmp.$*/$*.spice; then grep "IS MISSING" build/xschem/tmp.$*/$*.spice; exit 1; fi
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/tmp.$*/$*.spice > $@
+	rm -rf build/xschem/tmp.$*
+
+rtl: build/rtl/cal_sar.vvp
+
+build/rtl/cal_sar.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/cal_sar_cosim.sv rtl/cal_sar.sv
+
+typ: all
+	$(PYTHON) scripts/runspice.py benches/chain.sp --corner typ
+
+cal: all
+	$(PYTHON) scripts/runspice.py benches/cal.sp --corner $(CORNER) $(TEMP_ARG)
+
+inl: all
+	$(PYTHON) scripts/runspice.py benches/inl.sp --corner $(CORNER) $(TEMP_ARG)
+
+buffer: all
+	$(PYTHON) scripts/runspice.py benches/buffer.sp --corner $(CORNER) $(TEMP_ARG)
+
+comp: all
+	$(PYTHON) scripts/runspice.py benches/comp.sp --corner $(CORNER) $(TEMP_ARG)
+
+noise: all
+	$(PYTHON) -m model.noise --corner $(NOISE_CORNER)
+
+model:
+	$(PYTHON) -m pytest -q tests/test_window.py
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/urbcds.toml
+
+clean:
+	rm -rf build

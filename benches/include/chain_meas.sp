@@ -1,0 +1,18 @@
+* outputs read at 56 ns of the next pixel, as the ADC samples them
+.meas tran out_dark_a find v(out) at=1256n
+.meas tran out_sig find v(out) at=1456n
+.meas tran out_dark_b find v(out) at=1656n
+.meas tran out_dark_up find v(out) at=1856n
+.meas tran out_sig_up find v(out) at=2056n
+.meas tran out_dark_down find v(out) at=2456n
+.meas tran out_sig_down find v(out) at=2656n
+.meas tran vcl_level find v(vcl) at=1256n
+.meas tran ivdda avg i(vdda) from=1000n to=2600n
+
+.meas tran gain_untrimmed param='(out_dark_a-out_sig)/0.6'
+.meas tran offset_mv param='(out_dark_a-vcl_level)*1000'
+.meas tran crosstalk_mv param='abs(out_dark_b-out_dark_a)/gain_untrimmed*1000'
+.meas tran shift_dark_mv param='max(abs(out_dark_up-out_dark_a),abs(out_dark_down-out_dark_a))/gain_untrimmed*1000'
+.meas tran shift_sig_mv param='max(abs(out_sig_up-out_sig),abs(out_sig_down-out_sig))/gain_untrimmed*1000'
+.meas tran reset_shift_mv param='max(shift_dark_mv,shift_sig_mv)'
+.meas tran power_mw param='-ivdda*vdd*1000'

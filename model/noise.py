@@ -1,0 +1,240 @@
+"""Input-referred noise of the channel at 5 MS/s, an estimate from .noise of each phase and the sampling capacitors' kT/C.
+
+ngspice has no periodic noise analysis, so each phase is held in its static switch configuration, its
+spectrum is taken with .noise, and the sampling is done here: the filter-input noise through the reset-RC
+window, the follower noise as stored on the clamp and hold capacitors, and the kT/C of every sampling
+capacitor analytically. Runs as a signoff command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
+or by hand with --corner.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import window
+
+ROOT = Path(__file__).resolve().parent.parent
+PHASE = 70e-9
+SPACING = 100e-9
+CALIBRATED_GAIN = 0.5
+CLAMP_PARASITIC = 0.1e-12
+CELLS = ["bias", "sfn", "lpf", "trim", "lvlshift", "sfp", "clamp", "sh", "fcbuf"]
+
+CIRCUIT = """
+.include {netlist}
+.include {root}/spice/core.sp
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+iref vdda iref 20u
+vcl vcl 0 1.4
+vpix pix_s 0 dc 2.4 ac 1
+rpix pix_s pix 5k noisy=0
+cpix pix 0 0.5p
+vc4 code4 0 {{vddd}}
+vc3 code3 0 0
+vc2 code2 0 0
+vc1 code1 0 0
+vc0 code0 0 0
+xbias iref vbnc vbp ibuf icomp vdda 0 bias
+xsfn pix lpf_in iref vbnc vdda 0 sfn
+xcore lpf_in lpf_out cl_in cl_out fr fi cl code4 code3 code2 code1 code0 vcl vdda vddd 0 core
+xsfp lpf_out cl_in vbp vdda 0 sfp
+xsh cl_out hold shr sh vcl vdda 0 sh
+xbuf hold out out ibuf vdda 0 fcbuf
+cadc out 0 2p
+"""
+
+NOISE = """noise deck of urbcds
+.include {header}
+{circuit}
+* static phase levels, changed between the analyses; the floating sampled nodes get a noiseless bias path
+vfr fr 0 {{vdd}}
+vfi fi 0 0
+vclk cl 0 {{vdd}}
+vsh sh 0 {{vdd}}
+vshr shr 0 0
+rcl cl_out vcl 1g noisy=0
+rhold hold vcl 1g noisy=0
+{captest}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+noise v(lpf_in) vpix dec 40 1k 10g
+setplot noise1
+wrdata sfn.txt onoise_spectrum inoise_spectrum
+noise v(cl_in,cl_out) vpix dec 40 1k 10g
+setplot noise3
+wrdata ref.txt onoise_spectrum
+alter vclk dc=0
+noise v(hold) vpix dec 40 1k 10g
+setplot noise5
+wrdata sig.txt onoise_spectrum
+alter vsh dc=0
+noise v(out) vpix dec 40 1k 10g
+setplot noise7
+wrdata buf.txt onoise_spectrum
+ac lin 1 1meg 1meg
+{capprint}
+.endc
+.end
+"""
+
+WINDOW = """window deck of urbcds
+.include {header}
+{circuit}
+vfr fr 0 pwl(0 {{vdd}} 8n {{vdd}} 8.5n 0)
+vfi fi 0 pwl(0 {{vdd}} 78n {{vdd}} 78.5n 0)
+vclk cl 0 {{vdd}}
+vsh sh 0 {{vdd}}
+vshr shr 0 0
+.tran 0.1n 90n
+.meas tran level find v(lpf_in) at=70n
+.meas tran held find v(lpf_out) at=88n
+.end
+"""
+
+
+def capacitors(netlist):
+    """The cap_cmim instances of Cf, Ccl and Csh as (w, l) lists, read from the cells' netlist."""
+    found = {}
+    for cell, name in (("lpf", "cf"), ("clamp", "ccl"), ("sh", "csh")):
+        body = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends", netlist)
+        if not body:
+            raise SystemExit(f"noise: the netlist has no cell {cell}")
+        plates = re.findall(r"(?im)^x\S+ +\S+ +\S+ +cap_cmim +w=(\S+) +l=(\S+)", body[0])
+        if not plates:
+            raise SystemExit(f"noise: cell {cell} has no cap_cmim")
+        found[name] = plates
+    return found
+
+
+def capacitor_test(plates):
+    """A 1 A ac source into each capacitor's own copy, so ngspice gives its value at this corner."""
+    lines, prints = [], []
+    for name, sizes in plates.items():
+        for index, (width, length) in enumerate(sizes):
+            lines.append(f"x{name}{index} {name}_node 0 cap_cmim w={width} l={length}")
+        lines.append(f"i{name} 0 {name}_node dc 0 ac 1")
+        lines.append(f"r{name} {name}_node 0 1g noisy=0")
+        prints.append(f"let {name}_farad = 1/(2*pi*1meg*abs(v({name}_node)))\nprint {name}_farad")
+    return "\n".join(lines), "\n".join(prints)
+
+
+def run(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          env=dict(os.environ, OPENBLAS_NUM_THREADS="1"))
+    (folder / f"{name}.log").write_text(done.stdout)
+    if done.returncode or re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed", done.stdout):
+        raise SystemExit(f"noise: ngspice failed on {name}; see {folder / (name + '.log')}")
+    return done.stdout
+
+
+def value(text, name):
+    match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
+    if not match:
+        raise SystemExit(f"noise: ngspice printed no {name}")
+    number = float(match[1])
+    if not math.isfinite(number):
+        raise SystemExit(f"noise: {name} is {match[1]}")
+    return number
+
+
+def spectrum(path, columns=1):
+    """(frequency, one-sided densities in V^2/Hz) from wrdata's columns of V/sqrt(Hz)."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"noise: cannot read {path}: {error}")
+    if data.shape[1] < 1 + columns or data.shape[0] < 10:
+        raise SystemExit(f"noise: {path} holds too few points or columns")
+    return data[:, 0], [data[:, 1 + index] ** 2 for index in range(columns)]
+
+
+def follower_cds(folder, clamp_share):
+    """Variance at the clamp node of the follower noise, stored on Ccl at the clamp's opening and on Csh 100 ns later.
+
+    The two samples see one source through different loads, so its slow part cancels: the reference sample enters
+    scaled by the clamp share, and the two are taken as coherent with the phase of the 100 ns delay.
+    """
+    frequency, (reference,) = spectrum(folder / "ref.txt")
+    signal_frequency, (signal,) = spectrum(folder / "sig.txt")
+    if not np.allclose(frequency, signal_frequency):
+        raise SystemExit("noise: the follower's two spectra have different frequencies")
+    fine = window.grid(frequency[0], frequency[-1])
+    first = np.interp(np.log(fine), np.log(frequency), clamp_share ** 2 * reference)
+    second = np.interp(np.log(fine), np.log(frequency), signal)
+    return window.integrated(fine, first + second - 2 * np.sqrt(first * second) * np.cos(2 * np.pi * fine * SPACING))
+
+
+def estimate(folder, temp):
+    """The noise terms in uV rms, input-referred, from the spectra and values that the decks left in folder."""
+    kt = window.BOLTZMANN * window.kelvin(temp)
+    frequency, (sfn, sfn_in) = spectrum(folder / "sfn.txt", 2)
+    gain_sfn = math.sqrt(sfn[0] / sfn_in[0])
+    log = (folder / "noise.log").read_text()
+    cf, ccl, csh = (value(log, f"{name}_farad") for name in ("cf", "ccl", "csh"))
+    shown = (folder / "window.log").read_text()
+    filtered = value(shown, "held") / value(shown, "level")
+    if not 0 < filtered < 1:
+        raise SystemExit(f"noise: the filter passed {filtered:.3f} of its input, which no window gives")
+    ratio = -math.log(1 - filtered)
+    tau = PHASE / ratio
+
+    to_filter = gain_sfn * filtered
+    ctotal = ccl + csh + CLAMP_PARASITIC
+    clamp_share = ccl / ctotal
+    terms = {
+        "filter": 2 * kt / cf / to_filter ** 2,
+        "sfn": window.windowed_variance(frequency, sfn, tau, PHASE, SPACING) / to_filter ** 2,
+        "sfp": follower_cds(folder, clamp_share) / CALIBRATED_GAIN ** 2,
+        "clamp": kt / ctotal / CALIBRATED_GAIN ** 2,
+        "hold": kt * (ccl + CLAMP_PARASITIC) / (csh * ctotal) / CALIBRATED_GAIN ** 2,
+        "buffer": window.integrated(spectrum(folder / "buf.txt")[0], spectrum(folder / "buf.txt")[1][0]) / CALIBRATED_GAIN ** 2,
+    }
+    figures = {f"noise_{name}_uv": math.sqrt(variance) * 1e6 for name, variance in terms.items()}
+    figures["noise_uv"] = math.sqrt(sum(terms.values())) * 1e6
+    figures |= {"noise_lambda": ratio, "noise_cf_pf": cf * 1e12, "noise_ccl_pf": ccl * 1e12, "noise_csh_pf": csh * 1e12}
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run by hand at this corner of the project (typ, slow, fast, slow_cold)")
+    args = parser.parse_args()
+    if args.corner:
+        sys.path.insert(0, str(ROOT / "scripts"))
+        import runspice
+        corner = runspice.pick(args.corner)
+        folder = ROOT / "build" / "run" / f"noise-{corner['name']}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(runspice.header(corner))
+        (folder / "cells.spice").write_text("\n".join((ROOT / "build/xschem" / f"{cell}.spice").read_text() for cell in CELLS))
+        (folder / ".spiceinit").write_text(runspice.spiceinit())
+        os.environ["SPICE_USERINIT_DIR"] = str(folder)
+        header, netlist, temp = folder / "header.spice", folder / "cells.spice", corner["temp"]
+    else:
+        try:
+            folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+            temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            sys.exit(f"noise: {missing} is not set; give --corner to run by hand")
+
+    circuit = CIRCUIT.format(netlist=netlist, root=ROOT)
+    captest, capprint = capacitor_test(capacitors(netlist.read_text()))
+    run(NOISE.format(header=header, circuit=circuit, captest=captest, capprint=capprint), folder, "noise")
+    run(WINDOW.format(header=header, circuit=circuit), folder, "window")
+    for name, number in estimate(folder, temp).items():
+        print(f"{name} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    main()
