@@ -16,7 +16,7 @@ lloop out inn 1g
 cloop inn drive 1
 vdrive drive 0 dc 0 ac 1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e13
 
 .control
 op

@@ -1,6 +1,6 @@
 comp offset and supply current
 .include $ROOT/build/xschem/comp.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e13
 
 .param vcl=1.40 vcal=1.10 frame=400n
 
@@ -15,13 +15,13 @@ vhi hi 0 {vcl}
 rhi hi ref_hi 200
 vlo lo 0 {vcal}
 rlo lo ref_lo 200
-vtest tests 0 {vdd}
+vtest tests 0 pulse({vdd} 0 199.5n 0.5n 0.5n 199.5n {frame})
 rtest tests test 200
 ven ens 0 pwl(0 {vdd} 8.4u {vdd} 8.402u 0)
 ren ens en 200
 
-* clocks, one frame is a test pixel and the pixel that strobes it
-vaz azs 0 pulse({vdd} 0 50n 0.5n 0.5n 349.5n {frame})
+* clocks, one frame is a test pixel and the pixel that strobes it; test is high in the first
+vaz azs 0 pulse(0 {vdd} 5n 0.5n 0.5n 44.5n {frame})
 raz azs az 200
 vstrobe strobes 0 pulse(0 {vdd} 256n 0.5n 0.5n 3.5n {frame})
 rstrobe strobes strobe 200

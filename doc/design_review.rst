@@ -85,6 +85,8 @@ C1, on the comparator's auto-zero.
      - az was neither in the timing table nor a bench clock, so a logic-driven az either wiped the
        stored dark level before the strobe or stored the test output itself.
      - serious
-     - az is a 3.3 V bench clock from 0 to 50 ns; inside the comparator it is gated by the logic's
-       test signal, so it closes only in test pixels, while the previous dark pixel is held.
+     - az is a 3.3 V bench clock from 5 to 50 ns; inside the comparator it is gated by the logic's
+       test signal, so it closes only in test pixels, while the previous dark pixel is held. It starts
+       5 ns late so that the AND cannot glitch while test changes at the pixel edge, and the strobe is
+       gated with NOT test, so no decision is taken in a test pixel.
      - cal bench (function_typ); the comparator bench runs the same sequence

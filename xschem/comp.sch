@@ -174,7 +174,7 @@ T {1.004 x CIN with the perimeter term} 230 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 520 520 0 0 {name=CTRIM model=cap_cmim w=3.1e-6 l=3.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 490 0 0 {name=p101 lab=xp}
 C {devices/lab_pin.sym} 520 550 0 0 {name=p102 lab=vssa}
-T {15 fF, the 0.4 % centring: the pair bootstraps its gate capacitance} 490 570 0 0 0.15 0.15 {}
+T {15 fF sets the 0.4 % centring, because the pair bootstraps its gate capacitance} 490 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 780 520 0 0 {name=CRB model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 490 0 0 {name=p103 lab=rnode}
 C {devices/lab_pin.sym} 780 550 0 0 {name=p104 lab=vssa}
@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} 20 1270 0 1 {name=p227 lab=vdda}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=p228 lab=stbn}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=p229 lab=strobe}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=p230 lab=vdda}
-T {strobe AND en} -30 1350 0 0 0.15 0.15 {}
+T {strobe AND en AND NOT test: no decision fires in a test pixel, whose kickback would stay on the floating inputs} -30 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 1300 0 0 {name=MSTPB l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 1270 0 1 {name=p231 lab=vdda}
 C {devices/lab_pin.sym} 280 1330 0 1 {name=p232 lab=stbn}
@@ -394,7 +394,7 @@ C {devices/lab_pin.sym} 540 1300 0 1 {name=p238 lab=vssa}
 T {2 in series} 490 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1300 0 0 {name=MSTNB l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 1270 0 1 {name=p239 lab=stm}
-C {devices/lab_pin.sym} 800 1330 0 1 {name=p240 lab=vssa}
+C {devices/lab_pin.sym} 800 1330 0 1 {name=p240 lab=stm2}
 C {devices/lab_pin.sym} 760 1300 0 0 {name=p241 lab=en}
 C {devices/lab_pin.sym} 800 1300 0 1 {name=p242 lab=vssa}
 T {2 in series} 750 1350 0 0 0.15 0.15 {}
@@ -645,3 +645,27 @@ C {sg13g2_pr/cap_cpara.sym} 5200 1560 0 0 {name=CWO model=cparasitic C=5f spicep
 C {devices/lab_pin.sym} 5200 1530 0 0 {name=p403 lab=out}
 C {devices/lab_pin.sym} 5200 1590 0 0 {name=p404 lab=vssa}
 T {wire-load estimate} 5170 1610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MSTPC l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=p405 lab=vdda}
+C {devices/lab_pin.sym} 20 2030 0 1 {name=p406 lab=stbn}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=p407 lab=testb}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=p408 lab=vdda}
+T {third input of the strobe gate} -30 2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 2000 0 0 {name=MSTNC l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1970 0 1 {name=p409 lab=stm2}
+C {devices/lab_pin.sym} 280 2030 0 1 {name=p410 lab=vssa}
+C {devices/lab_pin.sym} 240 2000 0 0 {name=p411 lab=testb}
+C {devices/lab_pin.sym} 280 2000 0 1 {name=p412 lab=vssa}
+T {3 in series} 230 2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2000 0 0 {name=MTBP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 1970 0 1 {name=p413 lab=vdda}
+C {devices/lab_pin.sym} 540 2030 0 1 {name=p414 lab=testb}
+C {devices/lab_pin.sym} 500 2000 0 0 {name=p415 lab=test}
+C {devices/lab_pin.sym} 540 2000 0 1 {name=p416 lab=vdda}
+T {test inverted} 490 2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 2000 0 0 {name=MTBN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 1970 0 1 {name=p417 lab=testb}
+C {devices/lab_pin.sym} 800 2030 0 1 {name=p418 lab=vssa}
+C {devices/lab_pin.sym} 760 2000 0 0 {name=p419 lab=test}
+C {devices/lab_pin.sym} 800 2000 0 1 {name=p420 lab=vssa}
+T {rated length} 750 2050 0 0 0.15 0.15 {}

@@ -1,5 +1,6 @@
-* the bit-4 pixels run on the power-up code 16: dark pixel 5 read at 2656 ns, test pixel 6 at 2856 ns
-.meas tran before_dark find v(out) at=2656n
+* the untrimmed gain at the power-up code 16: settling pixel 4 read at 2456 ns and test pixel 6 at 2856 ns;
+* the dark pixel 5 is read in the test pixel, where the comparator's auto-zero loads the output
+.meas tran before_dark find v(out) at=2456n
 .meas tran before_test find v(out) at=2856n
 .meas tran after_dark find v(out) at=5256n
 .meas tran after_test find v(out) at=5456n
