@@ -13,7 +13,7 @@ TEMP_ARG := $(if $(TEMP),--temp $(TEMP),)
 
 .PHONY: all netlists rtl typ cal inl noise buffer comp model test signoff clean
 
-all: netlists rtl
+all: netlists rtl build/overstress/probes.sp
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,11 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	if grep -q "IS MISSING" build/xschem/tmp.$*/$*.spice; then grep "IS MISSING" build/xschem/tmp.$*/$*.spice; exit 1; fi
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/tmp.$*/$*.spice > $@
 	rm -rf build/xschem/tmp.$*
+
+# the chain bench's probes of every transistor's gate and drain voltages
+build/overstress/probes.sp: scripts/overstress.py benches/chain.sp benches/include/chain_meas.sp spice/core.sp spice/urbcds.sp $(NETLISTS)
+	mkdir -p build/overstress
+	$(PYTHON) scripts/overstress.py --out $@ $(NETLISTS) spice/core.sp spice/urbcds.sp > build/overstress/devices.txt
 
 rtl: build/rtl/cal_sar.vvp
 
@@ -54,6 +59,8 @@ model:
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	echo "open items (signoff/pending):"
+	grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run signoff/urbcds.toml
 
 clean:

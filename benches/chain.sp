@@ -40,7 +40,8 @@ cadc out 0 2p
 ccmp cmp 0 10f
 
 .tran 0.2n 2660n
-.save v(out) v(pix) i(vdda)
+.save v(out) v(pix) v(vcl) i(vdda)
 
 .include $ROOT/benches/include/chain_meas.sp
+.include $ROOT/build/overstress/probes.sp
 .end

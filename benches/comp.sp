@@ -102,7 +102,8 @@ while k lt $fine
   let k = k + 1
 end
 echo "fine: $&flips flips, first 0 in frame $&edge"
-let offset_mv = ($base + (edge - 0.5) * 0.1m - 0.3) * 1e3
+* offset from the designed trip: the 0.3 V reference step and the half trim step of the centring
+let offset_mv = ($base + (edge - 0.5) * 0.1m - 0.3 * 1.004) * 1e3
 let valid = $complete & $coarse_good & (flips = 1) & (edge gt 0)
 
 let idd_on_ua = $idd_on

@@ -43,9 +43,12 @@ def header(corner, seed=None):
         "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}",
     }
     lines = [f".lib {models}/corner{file}.lib {section}" for file, section in sections.items()]
-    lines += [f".option seed={seed or 1}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
-    return "\n".join(lines) + "\n"
+    lines += [f".option seed={seed or 1}", f".temp {corner['temp']}"]
+    return "\n".join(lines + parameters(corner)) + "\n"
+
+
+def parameters(corner):
+    return [f".param vdd={corner['vdd']}"] + [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
 
 
 def spiceinit():
@@ -72,7 +75,9 @@ def prepare(deck, corner, folder, seed=None):
     title, _, body = text.partition("\n")
     # the deck's own model and temperature lines give way to the corner's
     body = "\n".join(line for line in body.split("\n") if not re.match(r"\s*\.(lib|temp)\b", line, re.I))
-    (folder / "deck.sp").write_text(f"{title}\n{header(corner, seed)}{body}")
+    # the last .param wins, so the corner's supplies follow the deck's own defaults
+    body = re.sub(r"(?im)^\s*\.end\s*\Z", "", body.rstrip() + "\n")
+    (folder / "deck.sp").write_text(f"{title}\n{header(corner, seed)}{body}" + "\n".join(parameters(corner)) + "\n.end\n")
     (folder / ".spiceinit").write_text(spiceinit())
     return folder / "deck.sp"
 

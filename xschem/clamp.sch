@@ -17,8 +17,8 @@ C {devices/lab_pin.sym} 400 -170 0 0 {name=p6 lab=in}
 C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=C4 model=cap_cmim w=30.2e-6 l=30.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=p7 lab=out}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=p8 lab=in}
-T {clamp switch, about 300 Ohm at vcl so the reference path settles with tau under 5 ns} 800 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MS l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {clamp switch, about 150 Ohm at vcl; the reference path must settle within the 20 ns after the hold, at slow too} 800 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MS l=0.6u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=p9 lab=vcl}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=p10 lab=cld}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=p11 lab=out}
@@ -34,12 +34,12 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=p17 lab=clb}
 C {devices/lab_pin.sym} -20 300 0 0 {name=p18 lab=cl}
 C {devices/lab_pin.sym} 20 330 0 1 {name=p19 lab=vssa}
 C {devices/lab_pin.sym} 20 300 0 1 {name=p20 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MP2 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MP2 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=p21 lab=vdda}
 C {devices/lab_pin.sym} 180 100 0 0 {name=p22 lab=clb}
 C {devices/lab_pin.sym} 220 130 0 1 {name=p23 lab=cld}
 C {devices/lab_pin.sym} 220 100 0 1 {name=p24 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MN2 l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MN2 l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 1 {name=p25 lab=cld}
 C {devices/lab_pin.sym} 180 300 0 0 {name=p26 lab=clb}
 C {devices/lab_pin.sym} 220 330 0 1 {name=p27 lab=vssa}

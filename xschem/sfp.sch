@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {follower in its own n-well, body on the source; gm near 2.5 mS at 300 uA for the clamp's settling} 0 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M1 l=0.5u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {follower in its own n-well, body on the source; wide for gm near 3 mS at 300 uA, so the clamp settles within 20 ns at slow} 0 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M1 l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=p1 lab=out}
 C {devices/lab_pin.sym} -20 100 0 0 {name=p2 lab=in}
 C {devices/lab_pin.sym} 20 130 0 1 {name=p3 lab=vssa}

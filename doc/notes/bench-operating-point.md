@@ -1,7 +1,7 @@
 # Operating point at the fast corner
 
 ## Seen
-The chain bench at the fast corner (3.6 V, -20 C) stopped with 'Timestep too small' at the initial time point. Gmin and source stepping failed, and ngspice's transient fallback failed on the isolated well's substrate diode in the NMOS follower. Ramping the supplies from zero ran, but then the follower's 420 ns bias filter was still settling when the measured pixels came, and the figures were tens of millivolts off.
+The chain bench with the fast corner's models at -20 C (and, in that hand run, a 3.3 V supply) stopped with 'Timestep too small' at the initial time point. Gmin and source stepping failed, and ngspice's transient fallback failed on the isolated well's substrate diode in the NMOS follower. Ramping the supplies from zero ran, but then the follower's 420 ns bias filter was still settling when the measured pixels came, and the figures were tens of millivolts off.
 
 ## Cause
 At -20 C the kit's well diodes have saturation currents near 1e-18 A, and with several nodes held only by capacitors at the start of a pixel the Newton iteration did not converge.
