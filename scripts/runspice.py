@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "urbcds.limits.toml"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                   r"is not a valid .* line|Unable to open input file|^Undefined parameter", re.M)
+                   r"is not a valid .* line|Unable to open input file|^Undefined parameter|"
+                   r"Message: .*(failed to|cannot open|mismatched)", re.M)
 FAILED = re.compile(r"^\s*\S+\s*=\s*failed|meas.*failed!|Error: measure", re.M | re.I)
 
 
@@ -68,6 +69,21 @@ def expand(text):
     return "\n".join(lines)
 
 
+def link_cosim(body, folder):
+    """ngspice lowers the case of a path in sim_args, so each compiled model is linked into the run folder."""
+    count = 0
+
+    def link(match):
+        nonlocal count
+        place = folder / f"cosim{count}.vvp"
+        count += 1
+        place.unlink(missing_ok=True)
+        place.symlink_to(Path(match[2]).resolve())
+        return f'{match[1]}./{place.name}"'
+
+    return re.sub(r'(?i)(sim_args\s*=\s*\[\s*")([^"]+)"', link, body)
+
+
 def prepare(deck, corner, folder, seed=None):
     """Write the deck with the corner's header into folder, ready to run."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -77,6 +93,7 @@ def prepare(deck, corner, folder, seed=None):
     body = "\n".join(line for line in body.split("\n") if not re.match(r"\s*\.(lib|temp)\b", line, re.I))
     # the last .param wins, so the corner's supplies follow the deck's own defaults
     body = re.sub(r"(?im)^\s*\.end\s*\Z", "", body.rstrip() + "\n")
+    body = link_cosim(body, folder)
     (folder / "deck.sp").write_text(f"{title}\n{header(corner, seed)}{body}" + "\n".join(parameters(corner)) + "\n.end\n")
     (folder / ".spiceinit").write_text(spiceinit())
     return folder / "deck.sp"

@@ -1,6 +1,6 @@
 # urbcds
 
-urbcds is the column readout channel of an image sensor on IHP SG13G2. It reads one pixel every 200 ns (5 MS/s) by correlated double sampling with a reset RC lowpass, the improved CDS of Wey and Guggenbühl ("Low-noise charge detection in CCD image sensors", sections 4 and 5). The lowpass capacitor is emptied before the reference phase and again before the signal phase, so both phases start from the same state, frozen reset noise and pixel-to-pixel smear cancel, and the filter runs at a phase-to-time-constant ratio near 1.2 instead of 5. At start-up the channel trims its own filter resistor with a 5-bit successive-approximation search, so that its gain is 0.5 V/V within 2% at every corner.
+urbcds is the column readout channel of an image sensor on IHP SG13G2. It reads one pixel every 200 ns (5 MS/s) by correlated double sampling with a reset RC lowpass, the improved CDS of Wey and Guggenbühl ("Low-noise charge detection in CCD image sensors", sections 4 and 5). The lowpass capacitor is emptied before the reference phase and again before the signal phase, so both phases start from the same state, frozen reset noise and pixel-to-pixel smear cancel, and the filter runs at a phase-to-time-constant ratio near 1.1 after trim instead of 5 (estimated from the ratio measured on the filter alone at codes 0 and 31, in hand runs with an ideal input). At start-up the channel trims its own filter resistor with a 5-bit successive-approximation search, so that its gain is 0.5 V/V within 2% at every corner.
 
 Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or a cap_cmim capacitor of the kit. The search logic runs on the 1.2 V supply.
 
@@ -26,7 +26,25 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
 
 ## Results
 
-RESULTS_TABLE
+| row | limit | worst figure | where | from |
+|---|---|---|---|---|
+| function_typ: gain after calibration, typical | 0.49 to 0.51 V/V | 0.5001 V/V | typ | schematic |
+| gain: gain after calibration, every corner | 0.49 to 0.51 V/V | 0.4988 to 0.5008 V/V | slow_cold (low), all four corners | schematic (the extracted core is not drawn yet) |
+| gain_mismatch: 8 fixed-seed samples each at typ and slow | 0.49 to 0.51 V/V | 0.4990 to 0.5010 V/V | typ sample 2 (low) | schematic |
+| cal_clocks: pixel clocks from reset release to done | at most 64 | 16 | every corner | schematic and logic |
+| reset_rejection: 50 mV reset shift, dark and 0.6 V pixel, input-referred | at most 0.5 mV | 0.105 mV | slow | schematic |
+| crosstalk: dark after a 0.6 V pixel, input-referred | at most 0.6 mV | 0.391 mV | slow | schematic |
+| crosstalk_stretch | at most 0.12 mV | 0.391 mV, missed | slow | schematic |
+| inl: endpoint, 0 to 0.6 V | at most 1 % | 0.084 % | slow | schematic |
+| noise: input-referred, 5 MS/s, estimate from .noise | at most 300 uV rms | 246 uV rms | slow | schematic, estimate |
+| noise_stretch | at most 200 uV rms | 246 uV rms, missed | slow | schematic, estimate |
+| power: analog, comparator idle | at most 3.5 mW | 2.58 mW | typ | schematic |
+| comp_offset: mean plus 3 sigma of 30 samples | at most 3.0 mV | 2.15 mV | typ | schematic |
+| buffer_pm: phase margin into 2 pF | at least 60 deg | 72.0 deg | fast | schematic |
+| cal_code_inside (the project's own row): final code | 1 to 30 | 2 to 27 | fast (2), slow (27) | schematic |
+| model_gain, logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | not built yet | | listed in signoff/pending |
+
+Every figure above comes from one run of `signoff run signoff/urbcds.toml` in CI on a clean clone of the commit that added the faster reference path, with the schematics netlisted from xschem and the logic simulated through d_cosim. The untrimmed gain at the power-up code 16 ran from 0.442 (slow) to 0.562 (fast) in that run's chain bench, and the final codes were 16 at typ, 27 at slow, 25 at slow_cold and 2 at fast. At the fast corner (3.6 V) the chain bench's probes found at most 3.66 V from gate to source or drain (the window switch) and 3.65 V across a device (a hold-reset driver), above the kit's 3.3 V rating. The untrimmed output offset, which is reported and not binding, was -16 mV at typ.
 
 ## Use
 
@@ -39,9 +57,13 @@ RESULTS_TABLE
 | `make model` | the noise window against its closed forms |
 | `make test` | the project's tests, then `signoff run signoff/urbcds.toml` |
 
-`make test` is the test command, and CI runs it through `.ci/run`, which installs the Python modules listed in requirements.txt. A whole run took MEASURED_TIME on 8 cores.
+`make test` is the test command, and CI runs it through `.ci/run`, which installs the Python modules listed in requirements.txt. A whole CI run took 826 s (about 14 minutes) on 8 cores, most of it the 20 calibration runs.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and its last line is its verdict: only SIGNOFF PASS is signed off. The locked limits are in signoff/urbcds.limits.toml and the project's configuration in signoff/urbcds.toml. Every row, cell or fault not yet met or built stands in signoff/pending with its reason, and CI prints that list.
+
+## Status
+
+Every block is a first cut on schematics with estimated wire loads. Nothing is drawn yet, so the gain row is judged on the schematic, and the core's layout, the planted faults, the behavioural model's gain part, the logic's own bench and its OpenROAD flow, the crossings of the corners and the datasheet are still to come. They stand in signoff/pending with their reasons. The noise figure is an estimate: ngspice has no periodic noise analysis, so each phase's .noise spectrum is sampled by the model, and the kT/C of each sampling capacitor is added analytically.
 
 ## Tools
 
