@@ -11,6 +11,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 TEMP_ARG := $(if $(TEMP),--temp $(TEMP),)
 
+# iverilog takes TEMP from the environment as its scratch folder, so the temperature stays a make variable only
+unexport TEMP
+
 .PHONY: all netlists rtl typ cal inl noise buffer comp model test signoff clean
 
 all: netlists rtl build/overstress/probes.sp
