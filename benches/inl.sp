@@ -5,17 +5,6 @@ urbcds linearity: 0 to 0.6 V in 0.1 V steps at the power-up code
 * 10 TOhm on every node lets the operating point converge at the fast corner, -20 C
 .option method=gear reltol=1e-4 rshunt=1e13
 
-* supplies; five pixels pass before the first one measured; vcl and vcal are the array's shared reference rails, decoupled off the column
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-iref vdda iref 20u
-vcl_src vcl_s 0 1.4
-rcl vcl_s vcl 10
-ccl vcl 0 1n
-vcal_src vcal_s 0 1.1
-rcal vcal_s vcal 10
-ccal vcal 0 1n
-
 * pixel: 2.4 V reset through 5 kOhm into the 0.5 pF column; pixels 6 to 12 carry 0 to 0.6 V
 vpix pix_s 0 pwl(0 2.4 1282n 2.4 1283n 2.3 1380n 2.3 1381n 2.4 1482n 2.4 1483n 2.2 1580n 2.2 1581n 2.4
 + 1682n 2.4 1683n 2.1 1780n 2.1 1781n 2.4 1882n 2.4 1883n 2.0 1980n 2.0 1981n 2.4
@@ -23,17 +12,7 @@ vpix pix_s 0 pwl(0 2.4 1282n 2.4 1283n 2.3 1380n 2.3 1381n 2.4 1482n 2.4 1483n 2
 rpix pix_s pix 5k
 cpix pix 0 0.5p
 
-.include $ROOT/benches/include/clocks.sp
-
-* code 16, comparator off
-vc4 c4_s 0 {vddd}
-rc4 c4_s code4 200
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
-vtest test 0 0
-ven en 0 0
+.include $ROOT/benches/include/static_inputs.sp
 
 xdut pix out fr fi cl shr sh strobe az vcl vcal iref code4 code3 code2 code1 code0 test en cmp vdda vddd 0 urbcds
 cadc out 0 2p

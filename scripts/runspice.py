@@ -130,11 +130,8 @@ def main():
         text = run(args.deck.resolve(), corner, folder, args.seed)
     except RuntimeError as error:
         sys.exit(str(error))
-    for line in text.split("\n"):
-        if re.match(r"^\s*[a-z_]\w*\s*=\s*[-+0-9.]", line, re.I) and "from=" not in line and "at=" not in line:
-            print(line.strip())
-        elif re.match(r"^\s*[a-z_]\w*\s*=", line, re.I) and ("from=" in line or "at=" in line or "targ=" in line):
-            print(line.strip().split()[0], "=", line.split("=")[1].split()[0])
+    for name, number in re.findall(r"(?im)^\s*([a-z_]\w*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)", text):
+        print(f"{name} = {number}")
 
 
 if __name__ == "__main__":

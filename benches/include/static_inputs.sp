@@ -1,0 +1,22 @@
+* supplies; five pixels pass before the first one measured; vcl and vcal are the array's shared reference rails, decoupled off the column
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdda iref 20u
+vcl_src vcl_s 0 1.4
+rcl vcl_s vcl 10
+ccl vcl 0 1n
+vcal_src vcal_s 0 1.1
+rcal vcal_s vcal 10
+ccal vcal 0 1n
+
+.include $ROOT/benches/include/clocks.sp
+
+* code 16, comparator off
+vc4 c4_s 0 {vddd}
+rc4 c4_s code4 200
+vc3 code3 0 0
+vc2 code2 0 0
+vc1 code1 0 0
+vc0 code0 0 0
+vtest test 0 0
+ven en 0 0
