@@ -24,3 +24,5 @@ The band above 1 MHz alone gives 2.37 to 2.57, so 1/f noise adds little. These a
 ## ngspice notes
 
 In the noise2 plot `onoise_total` is already in volts rms (unless `sqrnoise` is set), so no square root is taken. The per-device totals that ngspice prints when a points-per-summary count is given do not add up with the OSDI PSP devices, and several exceed the total. They were not used. The split between the devices was estimated from their gm instead.
+
+These figures come from hand runs of decks around the fcbuf schematic that were not kept as project benches, at the project's four corners with their own supplies.

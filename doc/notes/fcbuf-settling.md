@@ -24,3 +24,5 @@ The PMOS cascodes were widened to 40 um and the top mirror to 15 um. A 1 pF cap_
 ## Filter reset dip
 
 With the input dropping from 1.40 V to 0.60 V for 8 ns and recovering toward 1.25 V as the filter does, the output falls to 0.88 to 0.91 V and is back above 1.0 V 20 ns after the reset ends, at every corner. At 198 ns it is within 0.15 mV of the input, which is its static offset.
+
+These figures come from hand runs of decks around the fcbuf schematic that were not kept as project benches, at the project's four corners with their own supplies.
