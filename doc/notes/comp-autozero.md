@@ -11,3 +11,5 @@ The resets MRP and MRN are 16 um wide and the reference switches MSH and MSL 24 
 
 ## Remaining
 The mean trip still moves with the corner (0.75 mV at fast, 1.65 mV at typical, 1.55 mV at slow_cold, 2.05 mV at slow). Most of this comes from the turn-off of the resets. Their gate edges dip ref_hi by up to 30 mV through the 200 ohm of the bench source, and rnode follows ref_hi through MSH while inp does not. Slower reset edges (a long pull-down in AZI with a slower delay chain) made the fast corner worse, -2.7 mV against -0.66 mV with fast edges, and half-size dummy switches on xp and xn changed it by less than 0.1 mV, so the cell keeps the fast edges.
+
+These figures come from hand runs of the comparator bench on the comp schematic, before its strobe was gated with NOT test.

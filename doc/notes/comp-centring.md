@@ -8,3 +8,5 @@ The ratio only acts through the capacitance from the input nodes to fixed potent
 
 ## Fix
 CTRIM (cap_cmim 3.1 x 3.1 um, 15 fF) from xp to vssa weakens the input side by 0.4 %. It moved the trip by +1.24 mV at typical without mismatch, and by +1.25 mV on each of three mismatch seeds.
+
+These figures come from hand runs of the comparator bench on the comp schematic, before its strobe was gated with NOT test.

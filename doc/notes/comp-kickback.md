@@ -8,3 +8,5 @@ At the strobe the latch kicks the preamplifier outputs, and the gate-drain capac
 
 ## Fix
 CRB (2 pF cap_cmim) from rnode to vssa makes both sides alike. The trip at typical moved from +0.67 mV to +0.04 mV with it, on an otherwise unchanged netlist.
+
+These figures come from hand runs of the comparator bench on the comp schematic, before its strobe was gated with NOT test.

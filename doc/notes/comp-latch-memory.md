@@ -8,3 +8,5 @@ The StrongARM outputs sa and sb rise together to about 1.2 V before they split, 
 
 ## Fix
 Each StrongARM output drives two inverters in series (BA and CA, BB and CB) before the NOR output latch, so sa and sb see the same load in every strobe. A fixed step now gives the same decision in eight frames running, and every staircase run since has a single flip.
+
+These figures come from hand runs of the comparator bench on the comp schematic, before its strobe was gated with NOT test.

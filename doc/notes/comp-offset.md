@@ -11,3 +11,5 @@ The latch inputs are four units of 4/2 um a side. A second diode-loaded pair (MJ
 
 ## Remaining
 The 1.5 mV design target is not met. The input pair alone gives about 0.5 mV, because its gate and Miller capacitance attenuate the step on the 3.6 pF input capacitors to 0.65 of its value. Output offset storage between the two stages, or a larger CIN with a larger pair, would close the gap.
+
+These figures come from hand runs of the comparator bench on the comp schematic, before its strobe was gated with NOT test.
