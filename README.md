@@ -32,10 +32,10 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
 | gain: gain after calibration, every corner | 0.49 to 0.51 V/V | 0.4988 to 0.5008 V/V | slow_cold (low), all four corners | schematic (the extracted core is not drawn yet) |
 | gain_mismatch: 8 fixed-seed samples each at typ and slow | 0.49 to 0.51 V/V | 0.4990 to 0.5010 V/V | typ sample 2 (low) | schematic |
 | cal_clocks: pixel clocks from reset release to done | at most 64 | 16 | every corner | schematic and logic |
-| reset_rejection: 50 mV reset shift, dark and 0.6 V pixel, input-referred | at most 0.5 mV | 0.105 mV | slow | schematic |
-| crosstalk: dark after a 0.6 V pixel, input-referred | at most 0.6 mV | 0.391 mV | slow | schematic |
-| crosstalk_stretch | at most 0.12 mV | 0.391 mV, missed | slow | schematic |
-| inl: endpoint, 0 to 0.6 V | at most 1 % | 0.084 % | slow | schematic |
+| reset_rejection: 50 mV reset shift, dark and 0.6 V pixel, input-referred | at most 0.5 mV | 0.122 mV | slow | schematic |
+| crosstalk: dark after a 0.6 V pixel, input-referred | at most 0.6 mV | 0.441 mV | slow | schematic |
+| crosstalk_stretch | at most 0.12 mV | 0.441 mV, missed | slow | schematic |
+| inl: endpoint, 0 to 0.6 V | at most 1 % | 0.075 % | slow | schematic |
 | noise: input-referred, 5 MS/s, estimate from .noise | at most 300 uV rms | 246 uV rms | slow | schematic, estimate |
 | noise_stretch | at most 200 uV rms | 246 uV rms, missed | slow | schematic, estimate |
 | power: analog, comparator idle | at most 3.5 mW | 2.58 mW | typ | schematic |
@@ -44,7 +44,7 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
 | cal_code_inside (the project's own row): final code | 1 to 30 | 2 to 27 | fast (2), slow (27) | schematic |
 | model_gain, logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | not built yet | | listed in signoff/pending |
 
-Every figure above comes from one run of `signoff run signoff/urbcds.toml` in CI on a clean clone of the commit that added the faster reference path, with the schematics netlisted from xschem and the logic simulated through d_cosim. The untrimmed gain at the power-up code 16 ran from 0.442 (slow) to 0.562 (fast) in that run's chain bench, and the final codes were 16 at typ, 27 at slow, 25 at slow_cold and 2 at fast. At the fast corner (3.6 V) the chain bench's probes found at most 3.66 V from gate to source or drain (the window switch) and 3.65 V across a device (a hold-reset driver), above the kit's 3.3 V rating. The untrimmed output offset, which is reported and not binding, was -16 mV at typ.
+Every figure above comes from one run of `signoff run signoff/urbcds.toml` in CI on a clean clone of the commit in which the chain and linearity benches share their static inputs (841 s), with the schematics netlisted from xschem and the logic simulated through d_cosim. The untrimmed gain at the power-up code 16 ran from 0.442 (slow) to 0.562 (fast) in that run's chain bench, and the final codes were 16 at typ, 27 at slow, 25 at slow_cold and 2 at fast. At the fast corner (3.6 V) the chain bench's probes found at most 3.66 V from gate to source or drain (the window switch) and 3.65 V across a device (a hold-reset driver), above the kit's 3.3 V rating. The untrimmed output offset, which is reported and not binding, was -16 mV at typ. Figures near 0.1 mV carry about 0.05 mV of solver noise: the same circuit with its deck lines in another order gave 0.105 mV of reset shift and 0.391 mV of crosstalk at slow in an earlier CI run.
 
 ## Use
 
@@ -57,7 +57,7 @@ Every figure above comes from one run of `signoff run signoff/urbcds.toml` in CI
 | `make model` | the noise window against its closed forms |
 | `make test` | the project's tests, then `signoff run signoff/urbcds.toml` |
 
-`make test` is the test command, and CI runs it through `.ci/run`, which installs the Python modules listed in requirements.txt. A whole CI run took 826 s (about 14 minutes) on 8 cores, most of it the 20 calibration runs.
+`make test` is the test command, and CI runs it through `.ci/run`, which installs the Python modules listed in requirements.txt. A whole CI run took 826 to 979 s (14 to 16 minutes) on 8 cores, most of it the 20 calibration runs.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and its last line is its verdict: only SIGNOFF PASS is signed off. The locked limits are in signoff/urbcds.limits.toml and the project's configuration in signoff/urbcds.toml. Every row, cell or fault not yet met or built stands in signoff/pending with its reason, and CI prints that list.
 
