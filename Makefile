@@ -14,9 +14,11 @@ TEMP_ARG := $(if $(TEMP),--temp $(TEMP),)
 # iverilog takes TEMP from the environment as its scratch folder, so the temperature stays a make variable only
 unexport TEMP
 
+-include layout/layout.mk
+
 .PHONY: all netlists rtl typ cal inl noise buffer comp model test signoff clean
 
-all: netlists rtl build/overstress/probes.sp
+all: netlists rtl build/overstress/probes.sp build/core/core.spice
 
 netlists: $(NETLISTS)
 
@@ -32,6 +34,12 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 build/overstress/probes.sp: scripts/overstress.py benches/chain.sp benches/include/chain_meas.sp spice/core.sp spice/urbcds.sp $(NETLISTS)
 	mkdir -p build/overstress
 	$(PYTHON) scripts/overstress.py --out $@ $(NETLISTS) spice/core.sp spice/urbcds.sp > build/overstress/devices.txt
+
+# the drawn core's schematic: its children and the hand-written level
+CORE_CELLS := lpf trim lvlshift clamp
+build/core/core.spice: $(patsubst %,build/xschem/%.spice,$(CORE_CELLS)) spice/core.sp
+	mkdir -p build/core
+	cat $^ > $@
 
 rtl: build/rtl/cal_sar.vvp
 

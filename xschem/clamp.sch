@@ -44,13 +44,6 @@ C {devices/lab_pin.sym} 220 270 0 1 {name=p25 lab=cld}
 C {devices/lab_pin.sym} 180 300 0 0 {name=p26 lab=clb}
 C {devices/lab_pin.sym} 220 330 0 1 {name=p27 lab=vssa}
 C {devices/lab_pin.sym} 220 300 0 1 {name=p28 lab=vssa}
-T {wire-load estimates: the clamp node and the switch gate} 400 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 400 170 0 0 {name=p29 lab=out}
-C {devices/lab_pin.sym} 400 230 0 0 {name=p30 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 600 170 0 0 {name=p31 lab=cld}
-C {devices/lab_pin.sym} 600 230 0 0 {name=p32 lab=vssa}
 C {devices/ipin.sym} -300 -200 0 0 {name=p33 lab=in}
 C {devices/opin.sym} -300 -150 0 0 {name=p34 lab=out}
 C {devices/ipin.sym} -300 -100 0 0 {name=p35 lab=cl}

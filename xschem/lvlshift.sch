@@ -58,13 +58,6 @@ C {devices/lab_pin.sym} 1020 70 0 1 {name=p37 lab=outb}
 C {devices/lab_pin.sym} 980 100 0 0 {name=p38 lab=xb}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=p39 lab=vssa}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=p40 lab=vssa}
-T {wire-load estimates, outputs run to the switch gates} 1200 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=p47 lab=out}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=p48 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -30 0 0 {name=p49 lab=outb}
-C {devices/lab_pin.sym} 1400 30 0 0 {name=p50 lab=vssa}
 C {devices/ipin.sym} -300 -100 0 0 {name=p41 lab=in}
 C {devices/opin.sym} -300 -50 0 0 {name=p42 lab=out}
 C {devices/opin.sym} -300 0 0 0 {name=p43 lab=outb}
