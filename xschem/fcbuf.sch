@@ -6,8 +6,8 @@ S {}
 E {}
 T {top mirror, 45 uA, carries 90 uA when slewing} 60 -50 0 0 0.2 0.2 {}
 T {top mirror, 45 uA} 480 -50 0 0 0.2 0.2 {}
-T {5.6 k, halves the noise of M8} 900 -50 0 0 0.2 0.2 {}
-T {5.6 k, matches R3} 1320 -50 0 0 0.2 0.2 {}
+T {7.0 k, cuts the noise of M8 to under half} 900 -50 0 0 0.2 0.2 {}
+T {7.0 k, matches R3} 1320 -50 0 0 0.2 0.2 {}
 T {wide so M8 keeps its headroom at 90 uA} 60 210 0 0 0.2 0.2 {}
 T {pmos cascode on the output} 480 210 0 0 0.2 0.2 {}
 T {tail 90 uA, nine times M14} 900 210 0 0 0.2 0.2 {}
@@ -36,6 +36,9 @@ T {wire-load estimate} 2160 210 0 0 0.2 0.2 {}
 T {wire-load estimate} 2160 470 0 0 0.2 0.2 {}
 T {wire-load estimate} 2160 730 0 0 0.2 0.2 {}
 T {wire-load estimate} 2160 990 0 0 0.2 0.2 {}
+T {3.3 k, 0.3 V, keeps tail noise off the held input, which the pair's Cgs couples it to} 2580 -50 0 0 0.2 0.2 {}
+T {30 k, nine times R7} 2580 210 0 0 0.2 0.2 {}
+T {52 k, holds vbnc at its old level} 2580 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M8 l=1u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p1 lab=mir}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p2 lab=vdda}
@@ -46,10 +49,10 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=p5 lab=mir}
 C {devices/lab_pin.sym} 440 0 0 1 {name=p6 lab=vdda}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=p7 lab=s9}
 C {devices/lab_pin.sym} 440 30 0 1 {name=p8 lab=topr}
-C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=R3 w=1u l=21.3u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=R3 w=1u l=26.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 840 -30 0 1 {name=p9 lab=vdda}
 C {devices/lab_pin.sym} 840 30 0 1 {name=p10 lab=s8}
-C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=R4 w=1u l=21.3u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 0 0 0 {name=R4 w=1u l=26.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=p11 lab=vdda}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=p12 lab=s9}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=M10 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -65,7 +68,7 @@ C {devices/lab_pin.sym} 440 290 0 1 {name=p20 lab=out}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=M3 l=1u w=45u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 260 0 0 {name=p21 lab=vbp}
 C {devices/lab_pin.sym} 860 260 0 1 {name=p22 lab=vdda}
-C {devices/lab_pin.sym} 860 230 0 1 {name=p23 lab=vdda}
+C {devices/lab_pin.sym} 860 230 0 1 {name=p23 lab=s3}
 C {devices/lab_pin.sym} 860 290 0 1 {name=p24 lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 520 0 0 {name=M1 l=0.5u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 520 0 0 {name=p25 lab=inp}
@@ -122,7 +125,7 @@ C {devices/lab_pin.sym} 420 1590 0 1 {name=p64 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 1040 0 0 {name=M14 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1040 0 0 {name=p65 lab=vbp}
 C {devices/lab_pin.sym} 860 1040 0 1 {name=p66 lab=vdda}
-C {devices/lab_pin.sym} 860 1010 0 1 {name=p67 lab=vdda}
+C {devices/lab_pin.sym} 860 1010 0 1 {name=p67 lab=s14}
 C {devices/lab_pin.sym} 860 1070 0 1 {name=p68 lab=vbp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 1300 0 0 {name=M15 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=p69 lab=vbpc}
@@ -132,7 +135,7 @@ C {devices/lab_pin.sym} 860 1330 0 1 {name=p72 lab=vbpc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1040 0 0 {name=M16 l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 1040 0 0 {name=p73 lab=vbp}
 C {devices/lab_pin.sym} 1280 1040 0 1 {name=p74 lab=vdda}
-C {devices/lab_pin.sym} 1280 1010 0 1 {name=p75 lab=vdda}
+C {devices/lab_pin.sym} 1280 1010 0 1 {name=p75 lab=s16}
 C {devices/lab_pin.sym} 1280 1070 0 1 {name=p76 lab=vbnc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1300 0 0 {name=M17 l=6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 1300 0 0 {name=p77 lab=vbnc}
@@ -166,6 +169,15 @@ C {devices/lab_pin.sym} 2100 810 0 1 {name=p96 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 2100 1040 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1010 0 1 {name=p97 lab=mir}
 C {devices/lab_pin.sym} 2100 1070 0 1 {name=p98 lab=vssa}
+C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=R7 w=1u l=12.6u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2520 -30 0 1 {name=p99 lab=vdda}
+C {devices/lab_pin.sym} 2520 30 0 1 {name=p100 lab=s3}
+C {sg13g2_pr/rppd.sym} 2520 260 0 0 {name=R8 w=1u l=115u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2520 230 0 1 {name=p101 lab=vdda}
+C {devices/lab_pin.sym} 2520 290 0 1 {name=p102 lab=s14}
+C {sg13g2_pr/rppd.sym} 2520 520 0 0 {name=R9 w=1u l=200u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2520 490 0 1 {name=p103 lab=vdda}
+C {devices/lab_pin.sym} 2520 550 0 1 {name=p104 lab=s16}
 C {devices/ipin.sym} -300 0 0 0 {lab=inp}
 C {devices/ipin.sym} -300 50 0 0 {lab=inn}
 C {devices/opin.sym} -300 100 0 0 {lab=out}
