@@ -14,7 +14,7 @@ TEMP_ARG := $(if $(TEMP),--temp $(TEMP),)
 # iverilog takes TEMP from the environment as its scratch folder, so the temperature stays a make variable only
 unexport TEMP
 
-.PHONY: all netlists rtl typ cal inl noise buffer comp model test signoff clean
+.PHONY: all netlists rtl typ cal inl noise buffer comp model test signoff clean crossings
 
 all: netlists rtl build/overstress/probes.sp
 
@@ -65,6 +65,27 @@ test: all
 	echo "open items (signoff/pending):"
 	grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run signoff/urbcds.toml
+
+# each block's shortest bench once at every crossing, outside CI; the report keeps failed and missing runs
+CROSSING_BENCHES := cal chain inl buffer buffer_settle buffer_noise comp
+CROSSINGS = $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('signoff/crossings.toml', 'rb'))['corner']))")
+RUN_BENCHES ?= $(CROSSING_BENCHES)
+RUN_CROSSINGS ?= $(CROSSINGS)
+JOBS ?= 2
+
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(RUN_CROSSINGS); do
+	  for bench in $(RUN_BENCHES); do
+	    status=0
+	    signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0 -j $(JOBS) > build/crossings/$$bench.$$corner.log 2>&1 || status=$$?
+	    echo $$status > build/crossings/$$bench.$$corner.rc
+	    head -1 build/crossings/$$bench.$$corner.log
+	  done
+	done
+	$(PYTHON) scripts/crossings.py --config signoff/crossings.toml --logs build/crossings --benches $(CROSSING_BENCHES) \
+	  --command "make crossings RUN_BENCHES='$(RUN_BENCHES)' RUN_CROSSINGS='$(RUN_CROSSINGS)' JOBS=$(JOBS)" --out doc/crossings.md
 
 clean:
 	rm -rf build
