@@ -9,7 +9,6 @@ TEMP ?=
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-TEMP_ARG := $(if $(TEMP),--temp $(TEMP),)
 
 # iverilog takes TEMP from the environment as its scratch folder, so the temperature stays a make variable only
 unexport TEMP
@@ -47,23 +46,25 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 
+# a corner's name, or its process for the make targets of the specification (ss is the slow corner)
+CORNER_tt := typ
+CORNER_ss := slow
+CORNER_ff := fast
+CORNER_NAME = $(or $(CORNER_$(CORNER)),$(CORNER))
+AT_TEMP = $(if $(TEMP),--at temp=$(TEMP),)
+SIM = signoff sim signoff/urbcds.toml
+
 typ: all
-	$(PYTHON) scripts/runspice.py benches/chain.sp --corner typ
+	$(SIM) chain --corner typ --samples 0
 
 cal: all
-	$(PYTHON) scripts/runspice.py benches/cal.sp --corner $(CORNER) $(TEMP_ARG)
+	$(SIM) cal --corner $(CORNER_NAME) --samples 0 $(AT_TEMP)
 
-inl: all
-	$(PYTHON) scripts/runspice.py benches/inl.sp --corner $(CORNER) $(TEMP_ARG)
-
-buffer: all
-	$(PYTHON) scripts/runspice.py benches/buffer.sp --corner $(CORNER) $(TEMP_ARG)
-
-comp: all
-	$(PYTHON) scripts/runspice.py benches/comp.sp --corner $(CORNER) $(TEMP_ARG)
+inl buffer comp: all
+	$(SIM) $@ --corner $(CORNER_NAME) --samples 0 $(AT_TEMP)
 
 noise: all
-	$(PYTHON) -m model.noise --corner $(NOISE_CORNER)
+	$(SIM) noise --corner $(NOISE_CORNER)
 
 model:
 	$(PYTHON) -m pytest -q tests/test_window.py

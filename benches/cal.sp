@@ -1,5 +1,6 @@
 urbcds start-up calibration: supplies from zero, the search through d_cosim, gain before and after
 .include $ROOT/benches/include/channel.sp
+.include $ROOT/benches/include/lambda.sp
 
 .param vdd=3.3 vddd=1.2
 * 10 TOhm on every node lets the operating point converge at the fast corner, -20 C
@@ -50,7 +51,12 @@ cadc out 0 2p
 cdone done 0 10f
 
 .tran 0.2n 5470n
-.save v(out) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(out) v(xdut.lpf_out) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .include $ROOT/benches/include/cal_meas.sp
+* lambda at the final code, from the reference phase of the last pixel (fr falls at 5208 ns)
+.meas tran filter_a find v(xdut.lpf_out) at=5216n
+.meas tran filter_b find v(xdut.lpf_out) at=5236n
+.meas tran filter_c find v(xdut.lpf_out) at=5256n
+.meas tran lambda_cal param='lambda(filter_a, filter_b, filter_c)'
 .end

@@ -3,8 +3,8 @@
 ngspice has no periodic noise analysis, so each phase is held in its static switch configuration, its
 spectrum is taken with .noise, and the sampling is done here: the filter-input noise through the reset-RC
 window, the follower noise as stored on the clamp and hold capacitors, and the kT/C of every sampling
-capacitor analytically. Runs as a signoff command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
-or by hand with --corner.
+capacitor analytically. Runs as a signoff command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR) at the corner's
+calibrated code, which it finds by its own search on the chain's gain.
 """
 
 import argparse
@@ -24,23 +24,16 @@ PHASE = 70e-9
 SPACING = 100e-9
 CALIBRATED_GAIN = 0.5
 CLAMP_PARASITIC = 0.1e-12
-CELLS = ["bias", "sfn", "lpf", "trim", "lvlshift", "sfp", "clamp", "sh", "fcbuf"]
 
 CIRCUIT = """
 .include {netlist}
 .include {root}/spice/core.sp
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
+{supplies}
 iref vdda iref 20u
-vcl vcl 0 1.4
-vpix pix_s 0 dc 2.4 ac 1
+{pixel}
 rpix pix_s pix 5k noisy=0
 cpix pix 0 0.5p
-vc4 code4 0 {{vddd}}
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
+{codes}
 xbias iref vbnc vbp ibuf icomp vdda 0 bias
 xsfn pix lpf_in iref vbnc vdda 0 sfn
 xcore lpf_in lpf_out cl_in cl_out fr fi cl code4 code3 code2 code1 code0 vcl vdda vddd 0 core
@@ -88,6 +81,7 @@ ac lin 1 1meg 1meg
 
 WINDOW = """window deck of urbcds
 .include {header}
+.include {root}/benches/include/lambda.sp
 {circuit}
 vfr fr 0 pwl(0 {{vdd}} 8n {{vdd}} 8.5n 0)
 vfi fi 0 pwl(0 {{vdd}} 78n {{vdd}} 78.5n 0)
@@ -95,10 +89,30 @@ vclk cl 0 {{vdd}}
 vsh sh 0 {{vdd}}
 vshr shr 0 0
 .tran 0.1n 90n
-.meas tran level find v(lpf_in) at=70n
-.meas tran held find v(lpf_out) at=88n
+.meas tran filter_a find v(lpf_out) at=16n
+.meas tran filter_b find v(lpf_out) at=36n
+.meas tran filter_c find v(lpf_out) at=56n
+.meas tran ratio param='lambda(filter_a, filter_b, filter_c)'
 .end
 """
+
+GAIN = """gain deck of urbcds
+.include {header}
+{circuit}
+.include {root}/benches/include/clocks.sp
+.tran 0.2n 2060n
+.meas tran dark find v(out) at=1856n
+.meas tran signal find v(out) at=2056n
+.meas tran gain param='(dark-signal)/0.6'
+.end
+"""
+
+# the gain deck starts from zero supplies, since the clocked channel's operating point needs ngspice's
+# transient fallback at slow; pixels 5 to 8 are dark, pixel 9 carries 0.6 V, each read at 56 ns of the next pixel
+TEST_PIXEL = "vpix pix_s 0 pwl(0 0 1u 2.4 1882n 2.4 1882.5n 1.8 1980n 1.8 1980.5n 2.4)"
+TEST_SUPPLIES = "vdda vdda 0 pwl(0 0 1u {vdd})\nvddd vddd 0 pwl(0 0 1u {vddd})\nvcl vcl 0 pwl(0 0 1u 1.4)"
+NOISE_PIXEL = "vpix pix_s 0 dc 2.4 ac 1"
+NOISE_SUPPLIES = "vdda vdda 0 {vdd}\nvddd vddd 0 {vddd}\nvcl vcl 0 1.4"
 
 
 def capacitors(netlist):
@@ -182,11 +196,10 @@ def estimate(folder, temp):
     gain_sfn = math.sqrt(sfn[0] / sfn_in[0])
     log = (folder / "noise.log").read_text()
     cf, ccl, csh = (value(log, f"{name}_farad") for name in ("cf", "ccl", "csh"))
-    shown = (folder / "window.log").read_text()
-    filtered = value(shown, "held") / value(shown, "level")
-    if not 0 < filtered < 1:
-        raise SystemExit(f"noise: the filter passed {filtered:.3f} of its input, which no window gives")
-    ratio = -math.log(1 - filtered)
+    ratio = value((folder / "window.log").read_text(), "ratio")
+    if not 0 < ratio < 10:
+        raise SystemExit(f"noise: the filter's ratio T1/tau came out as {ratio:.3f}, which no window gives")
+    filtered = 1 - math.exp(-ratio)
     tau = PHASE / ratio
 
     to_filter = gain_sfn * filtered
@@ -206,32 +219,41 @@ def estimate(folder, temp):
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run by hand at this corner of the project (typ, slow, fast, slow_cold)")
-    args = parser.parse_args()
-    if args.corner:
-        sys.path.insert(0, str(ROOT / "scripts"))
-        import runspice
-        corner = runspice.pick(args.corner)
-        folder = ROOT / "build" / "run" / f"noise-{corner['name']}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "header.spice").write_text(runspice.header(corner))
-        (folder / "cells.spice").write_text("\n".join((ROOT / "build/xschem" / f"{cell}.spice").read_text() for cell in CELLS))
-        (folder / ".spiceinit").write_text(runspice.spiceinit())
-        os.environ["SPICE_USERINIT_DIR"] = str(folder)
-        header, netlist, temp = folder / "header.spice", folder / "cells.spice", corner["temp"]
-    else:
-        try:
-            folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-            temp = float(os.environ["SIGNOFF_TEMP"])
-        except KeyError as missing:
-            sys.exit(f"noise: {missing} is not set; give --corner to run by hand")
+def code_sources(code):
+    if not 0 <= code <= 31:
+        raise SystemExit(f"noise: code {code} is outside the 5-bit trim")
+    return "\n".join(f"vc{bit} code{bit} 0 {{vddd}}" if code >> bit & 1 else f"vc{bit} code{bit} 0 0" for bit in range(5))
 
-    circuit = CIRCUIT.format(netlist=netlist, root=ROOT)
+
+def calibrated_code(header, netlist, folder):
+    """The search of the channel's start-up trim, on the gain: the largest code whose gain stays at or under 0.5."""
+    code = 0
+    for bit in reversed(range(5)):
+        trial = code | 1 << bit
+        circuit = CIRCUIT.format(netlist=netlist, root=ROOT, pixel=TEST_PIXEL, supplies=TEST_SUPPLIES, codes=code_sources(trial))
+        gain = value(run(GAIN.format(header=header, circuit=circuit, root=ROOT), folder, f"gain{trial}"), "gain")
+        if not 0.2 < gain < 0.8:
+            raise SystemExit(f"noise: the chain's gain at code {trial} is {gain:.4f}, so the channel is not working")
+        print(f"search: code {trial} gain {gain:.5f}")
+        if gain <= CALIBRATED_GAIN:
+            code = trial
+    return code
+
+
+def main():
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    try:
+        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        sys.exit(f"noise: {missing} is not set; run it through signoff sim (make noise)")
+
+    code = calibrated_code(header, netlist, folder)
+    circuit = CIRCUIT.format(netlist=netlist, root=ROOT, pixel=NOISE_PIXEL, supplies=NOISE_SUPPLIES, codes=code_sources(code))
     captest, capprint = capacitor_test(capacitors(netlist.read_text()))
     run(NOISE.format(header=header, circuit=circuit, captest=captest, capprint=capprint), folder, "noise")
-    run(WINDOW.format(header=header, circuit=circuit), folder, "window")
+    run(WINDOW.format(header=header, circuit=circuit, root=ROOT), folder, "window")
+    print(f"noise_code = {code}")
     for name, number in estimate(folder, temp).items():
         print(f"{name} = {number:.6g}")
 

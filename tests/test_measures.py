@@ -2,8 +2,7 @@ import re
 
 import pytest
 
-import runspice
-from conftest import ROOT
+from conftest import ROOT, simulate
 
 CASES = ROOT / "tests" / "cases"
 MEASURES = ROOT / "benches" / "include"
@@ -11,9 +10,9 @@ MEASURES = ROOT / "benches" / "include"
 
 def measure(tmp_path, stimulus, measures, values, name="case"):
     deck = tmp_path / f"{name}.sp"
-    params = " ".join(f"{key}={value}" for key, value in values.items())
+    params = " ".join(f"{key}={value}" for key, value in ({"vdd": 3.3} | values).items())
     deck.write_text(f"measure case\n.param {params}\n.include {CASES / stimulus}\n.include {MEASURES / measures}\n.end\n")
-    text = runspice.run(deck, runspice.pick("typ"), tmp_path / name)
+    text = simulate(deck, tmp_path / name)
     return {key.lower(): float(number) for key, number in re.findall(r"(?m)^(\w+)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)", text)}
 
 
@@ -89,4 +88,42 @@ def test_a_missing_node_fails_the_run(tmp_path):
     deck = tmp_path / "missing.sp"
     deck.write_text(f"missing out\nvx x 0 1\nrx x 0 1k\n.param vdd=3.3\n.tran 1n 2060n\n.include {MEASURES / 'chain_meas.sp'}\n.end\n")
     with pytest.raises(RuntimeError):
-        runspice.run(deck, runspice.pick("typ"), tmp_path / "missing")
+        simulate(deck, tmp_path / "missing")
+
+
+def lambda_of(tmp_path, tau, start=0.0, name="lambda"):
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(f"""lambda case
+.include {MEASURES / 'lambda.sp'}
+vstep x 0 pwl(0 {start} 1n {start} 1.5n 1)
+rstep x y 1k
+cstep y 0 {tau / 1e3}
+.ic v(y)={start}
+.tran 0.05n 80n uic
+.meas tran filter_a find v(y) at=16n
+.meas tran filter_b find v(y) at=36n
+.meas tran filter_c find v(y) at=56n
+.meas tran ratio param='lambda(filter_a, filter_b, filter_c)'
+.end
+""")
+    return float(re.search(r"(?m)^ratio\s*=\s*(\S+)", simulate(deck, tmp_path / name))[1])
+
+
+def test_lambda_of_a_known_charging_curve(tmp_path):
+    assert lambda_of(tmp_path, 50e-9) == pytest.approx(1.4, rel=2e-3)
+    assert lambda_of(tmp_path, 100e-9, name="slow") == pytest.approx(0.7, rel=2e-3)
+
+
+def test_lambda_ignores_the_starting_step(tmp_path):
+    assert lambda_of(tmp_path, 50e-9, start=-0.1, name="below") == pytest.approx(1.4, rel=2e-3)
+    assert lambda_of(tmp_path, 50e-9, start=0.3, name="above") == pytest.approx(1.4, rel=2e-3)
+
+
+def test_lambda_of_a_node_that_does_not_charge_fails(tmp_path):
+    deck = tmp_path / "flat.sp"
+    deck.write_text(f"lambda flat\n.include {MEASURES / 'lambda.sp'}\nvx y 0 1\nrx y 0 1k\n.tran 0.1n 80n\n"
+                    ".meas tran filter_a find v(y) at=16n\n.meas tran filter_b find v(y) at=36n\n"
+                    ".meas tran filter_c find v(y) at=56n\n.meas tran ratio param='lambda(filter_a, filter_b, filter_c)'\n.end\n")
+    with pytest.raises(RuntimeError):
+        simulate(deck, tmp_path / "flat")
+    assert re.search(r"(?m)^ratio\s*=\s*failed", (tmp_path / "flat" / "run.log").read_text())

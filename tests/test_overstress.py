@@ -5,8 +5,7 @@ import sys
 import pytest
 
 import overstress
-import runspice
-from conftest import ROOT
+from conftest import ROOT, simulate
 
 CASES = ROOT / "tests" / "cases"
 DECK = CASES / "overstress_deck.sp"
@@ -32,7 +31,7 @@ def run(tmp_path, devices):
     probes.write_text(overstress.probes(devices))
     deck = tmp_path / "case.sp"
     deck.write_text(f"overstress case\n.include {CASES / 'overstress_cells.sp'}\n.include {DECK}\n.include {probes}\n.end\n")
-    return runspice.run(deck, runspice.pick("typ"), tmp_path / "run")
+    return simulate(deck, tmp_path / "run", models=True)
 
 
 def test_rail_to_rail_buffer_reads_the_supply(tmp_path):

@@ -16,3 +16,4 @@
 .meas tran gain_after param='(after_dark-after_test)/0.6'
 .meas tran cal_clocks param='ceil((t_done-t_release)/200n)'
 .meas tran code param='floor((16*bit4+8*bit3+4*bit2+2*bit1+bit0)/vddd+0.5)'
+
