@@ -1,0 +1,364 @@
+drc off
+snap internal
+cellname rename (UNNAMED) core
+load core
+
+set verticals {}
+
+proc um {v} { return [format %.3fum $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hw {layer y x1 x2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vw {layer x y1 y2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc via {n x y} {
+    foreach layer [list metal$n metal[expr {$n + 1}]] {
+        rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc stack {x y from to} {
+    for {set n $from} {$n < $to} {incr n} { via $n $x $y }
+}
+
+# metal4 and metal2 verticals share x only when their spans are apart
+proc vertical {layer x y1 y2} {
+    global verticals
+    set lo [expr {min($y1, $y2)}]
+    set hi [expr {max($y1, $y2)}]
+    foreach v $verticals {
+        lassign $v l vx vlo vhi
+        if {$l eq $layer && abs($vx - $x) < 0.62 && $lo < $vhi + 0.62 && $hi > $vlo - 0.62} {
+            error "$layer vertical at x $x meets the one at x $vx"
+        }
+    }
+    lappend verticals [list $layer $x $lo $hi]
+    vw $layer $x $lo $hi
+}
+
+proc pin {text layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    box [um [expr {$x - 0.15}]] [um [expr {$y - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$y + 0.15}]]
+    label $text c $layer
+    port make
+}
+
+# kit device with its fixed box's lower left at (x, y); returns origin and fixed box
+proc place {kind name x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$kind $name {*}$args
+    select cell $name
+    set ab [instance list abutment]
+    set fb [cellname property [instance list celldef] FIXED_BBOX]
+    if {$fb eq ""} {
+        set hx [expr {([lindex $ab 2] - [lindex $ab 0]) / 2.0}]
+        set hy [expr {([lindex $ab 3] - [lindex $ab 1]) / 2.0}]
+        set fb [list [expr {-$hx}] [expr {-$hy}] $hx $hy]
+    }
+    select clear
+    return [list [expr {[lindex $ab 0] - [lindex $fb 0]}] [expr {[lindex $ab 1] - [lindex $fb 1]}] {*}$fb]
+}
+
+# tracks, rails and the pins met on each
+proc track {net} {
+    global tracks ybase pitch
+    return [expr {$ybase + [dict get $tracks $net] * $pitch}]
+}
+
+proc onto {net x} {
+    global pins
+    dict lappend pins $net $x
+}
+
+# one transistor of the row, ring on (x, 0); gate, drain and a signal source rise to their tracks
+proc mos {name kind w l nf x g d s} {
+    global rails gap
+    if {![dict exists $rails $s]} { set x [expr {$x + 0.8}] }
+    set p [place $kind $name $x 0 w $w l $l nf $nf guard 1 conn_gates 1 topc 1 botc 1 \
+        viagate 0 gtc 0 full_metal 0]
+    lassign $p ox oy fx1 fy1 fx2 fy2
+    set rx1 [expr {$ox + $fx1}]
+    set rx2 [expr {$ox + $fx2}]
+    set ry1 [expr {$oy + $fy1}]
+    set ry2 [expr {$oy + $fy2}]
+    set step [expr {$l + 0.38}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$ox + ($i - $nf / 2.0) * $step}] }
+
+    # gate out through the open top of the ring
+    set gx [expr {$ox + (0.5 - $nf / 2.0) * $step}]
+    set gy [expr {$oy + $w / 2.0 + 0.22}]
+    set top [expr {$ry2 + 0.5}]
+    rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.08}] [expr {$gx + 0.15}] [expr {$top + 0.15}]
+    stack $gx $top 1 4
+    vertical metal4 $gx $top [track $g]
+    via 3 $gx [track $g]
+    onto $g $gx
+
+    # drain strips strapped on metal3
+    set xd [expr {$rx2 + 0.6}]
+    for {set i 0} {$i <= $nf} {incr i 2} { via 2 [lindex $strips $i] $oy }
+    hw metal3 $oy [lindex $strips 0] $xd
+    via 3 $xd $oy
+    vertical metal4 $xd $oy [track $d]
+    via 3 $xd [track $d]
+    onto $d $xd
+
+    # source strips down to a rail, or to a bus that rises
+    set bottom [expr {$oy - $w / 2.0 + 0.1}]
+    if {[dict exists $rails $s]} {
+        set ys [dict get $rails $s]
+        for {set i 1} {$i <= $nf} {incr i 2} {
+            vw metal2 [lindex $strips $i] $bottom $ys
+            via 2 [lindex $strips $i] $ys
+        }
+    } else {
+        set ys [expr {$ry1 - 1.0}]
+        set xs [expr {$rx1 - 0.6}]
+        for {set i 1} {$i <= $nf} {incr i 2} { vw metal2 [lindex $strips $i] $bottom $ys }
+        hw metal2 $ys $xs [lindex $strips [expr {$nf - 1 + $nf % 2}]]
+        stack $xs $ys 2 4
+        vertical metal4 $xs $ys [track $s]
+        via 3 $xs [track $s]
+        onto $s $xs
+    }
+
+    # ring: a pmos well follows its source, an nmos ring is vssa
+    set tapx [lindex $strips 1]
+    if {[string match *pmos $kind] || $s eq "vssa"} {
+        rect metal1 [expr {$tapx - 0.15}] [expr {$ry1 - 0.6}] [expr {$tapx + 0.15}] $ry1
+        via 1 $tapx [expr {$ry1 - 0.45}]
+    } else {
+        set tapx [lindex $strips 0]
+        set yv [dict get $rails vssa]
+        rect metal1 [expr {$tapx - 0.15}] [expr {$yv - 0.15}] [expr {$tapx + 0.15}] $ry1
+        stack $tapx $yv 1 3
+    }
+    return [expr {$rx2 + $gap}]
+}
+
+# floorplan
+set gap 1.6
+set pitch 0.6
+set rails [dict create vdda -2.0 vddd -3.2 vssa -4.4]
+set nets {code inb x xb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b fi fib fid fr frb frd cl clb cld
+    vcl cl_out out rf in t1 t2 t3 t4 t5 vssa gf g4 g3 g2}
+set tracks [dict create]
+set i 0
+foreach net $nets { dict set tracks $net $i; incr i }
+set ybase 13.0
+set pins [dict create]
+
+# filter switches and their drivers
+set x 0.0
+set x [mos mn1 sg13_hv_nmos 1 0.6 1 $x fi fib vssa]
+set x [mos mp1 sg13_hv_pmos 2 0.5 1 $x fi fib vdda]
+set x [mos mn2 sg13_hv_nmos 4 0.6 1 $x fib fid vssa]
+set x [mos mp2 sg13_hv_pmos 8 0.5 1 $x fib fid vdda]
+set x [mos mw sg13_hv_nmos 7.5 0.6 4 $x fid rf out]
+set x [mos mr sg13_hv_nmos 10 0.6 4 $x frd out vssa]
+set x [mos mn4 sg13_hv_nmos 8 0.6 1 $x frb frd vssa]
+set x [mos mp4 sg13_hv_pmos 8 0.5 2 $x frb frd vdda]
+set x [mos mn3 sg13_hv_nmos 2 0.6 1 $x fr frb vssa]
+set x [mos mp3 sg13_hv_pmos 4 0.5 1 $x fr frb vdda]
+
+# trim bypass pairs, the pmos well on the follower side
+set nodes {in t1 t2 t3 t4 t5}
+foreach bit {0 1 2 3 4} nfn {8 4 2 1 1} wn {8 8 8 8 4} nfp {16 8 4 2 1} {
+    set a [lindex $nodes $bit]
+    set b [lindex $nodes [expr {$bit + 1}]]
+    set x [mos mt$bit sg13_hv_nmos $wn 0.6 $nfn $x c$bit $b $a]
+    set x [mos mtp$bit sg13_hv_pmos 8.75 0.5 $nfp $x c${bit}b $b $a]
+}
+
+# level shifters
+for {set bit 0} {$bit < 5} {incr bit} {
+    foreach net {code inb x xb} { dict set tracks ls${bit}_$net [dict get $tracks $net] }
+    set in ls${bit}_code
+    set inb ls${bit}_inb
+    set xn ls${bit}_x
+    set xbn ls${bit}_xb
+    set codepin($bit) [expr {$x - 0.8}]
+    onto $in $codepin($bit)
+    set x [mos mi2_$bit sg13_lv_nmos 0.5 0.13 1 $x $in $inb vssa]
+    set x [mos mi1_$bit sg13_lv_pmos 1 0.13 1 $x $in $inb vddd]
+    set x [mos mn1_$bit sg13_hv_nmos 5 0.45 2 $x $in $xn vssa]
+    set x [mos mn2_$bit sg13_hv_nmos 5 0.45 2 $x $inb $xbn vssa]
+    set x [mos mp1_$bit sg13_hv_pmos 0.3 2 1 $x $xbn $xn vdda]
+    set x [mos mp2_$bit sg13_hv_pmos 0.3 2 1 $x $xn $xbn vdda]
+    set x [mos mp3_$bit sg13_hv_pmos 4 0.5 1 $x $xn c$bit vdda]
+    set x [mos mn3_$bit sg13_hv_nmos 2 0.6 1 $x $xn c$bit vssa]
+    set x [mos mp4_$bit sg13_hv_pmos 4 0.5 1 $x $xbn c${bit}b vdda]
+    set x [mos mn4_$bit sg13_hv_nmos 2 0.6 1 $x $xbn c${bit}b vssa]
+}
+
+# clamp switch and its driver
+set x [mos mcn1 sg13_hv_nmos 1 0.6 1 $x cl clb vssa]
+set x [mos mcp1 sg13_hv_pmos 2 0.5 1 $x cl clb vdda]
+set x [mos mcn2 sg13_hv_nmos 6 0.6 1 $x clb cld vssa]
+set x [mos mcp2 sg13_hv_pmos 6 0.5 2 $x clb cld vdda]
+set x [mos ms sg13_hv_nmos 10 0.6 4 $x cld vcl cl_out]
+set rowend $x
+set ytop [track g2]
+
+# filter capacitor Cf, two units on vssa
+proc via5 {x y} {
+    rect metal5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
+# a row of cap_cmim units: top plates joined on TopMetal1 and brought down to the top net,
+# bottom plates joined on metal5
+proc caps {prefix n size x0 y0 top bottom} {
+    set span [expr {$size + 1.2}]
+    set step [expr {$span + 1.0}]
+    set yb [expr {$y0 - 1.2}]
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$x0 + $i * $step}]
+        place cap_cmim $prefix$i $x $y0 w $size l $size wmax 31 lmax 31
+        set xc [expr {$x + $span / 2.0}]
+        rect metal5 [expr {$xc - 2.0}] $yb [expr {$xc + 2.0}] $y0
+        if {$i > 0} { rect metal5 [expr {$x - 1.0}] $yb $x [expr {$yb + 1.0}] }
+    }
+    rect metal5 $x0 [expr {$yb - 0.5}] [expr {$x0 + ($n - 1) * $step + $span}] [expr {$yb + 0.5}]
+    set yc [expr {$y0 + $span / 2.0}]
+    hw metal6 $yc [expr {$x0 + $span / 2.0}] [expr {$x0 + ($n - 1) * $step + $span / 2.0}] 2.0
+    set xt [expr {$x0 + $span / 2.0 + 4.0}]
+    set yt [expr {$y0 + 0.6}]
+    vw metal6 $xt $yc [expr {$yb - 3.0}] 2.0
+    via5 $xt [expr {$yb - 3.0}]
+    via 4 $xt [expr {$yb - 3.0}]
+    vertical metal4 $xt [expr {$yb - 3.0}] [track $top]
+    via 3 $xt [track $top]
+    onto $top $xt
+    return [list [expr {$x0 + $span / 2.0 - 4.0}] $yb]
+}
+
+set ycap [expr {$ytop + 6.0}]
+lassign [caps cf 2 25.8 0.0 $ycap out vssa] xcf ycf
+stack $xcf $ycf 3 5
+vertical metal4 $xcf $ycf [track vssa]
+via 3 $xcf [track vssa]
+onto vssa $xcf
+
+# rppd string: 61 units and two dummies in one row, every binary group common-centroid
+# about bit 0's unit in the centre, the groups interleaved along the row
+set xs0 60.0
+set unit 2.6
+set yr [expr {$ytop + 1.2 + 2.23}]
+set ybar [expr {$yr - 2.23}]
+set ytbar [expr {$yr + 2.23}]
+set topline [dict create b1 0 b2 1 b3 2 b4 3 f 4]
+for {set k 0} {$k < 63} {incr k} {
+    set xc($k) [expr {$xs0 + 1.0 + $k * $unit}]
+    place rppd r$k [expr {$xc($k) - 1.0}] [expr {$yr - 2.38}] w 2 l 3.9 bar 0 guard 0
+    set d [expr {abs($k - 31)}]
+    if {$d == 0} { set group b0
+    } elseif {$d == 31} { set group dummy
+    } elseif {$d % 2 == 1} { set group f
+    } elseif {$d % 4 == 2} { set group b4
+    } elseif {$d % 8 == 4} { set group b3
+    } elseif {$d % 16 == 8} { set group b2
+    } else { set group b1 }
+    lappend members($group) $k
+}
+
+proc down {k net} {
+    global xc ybar
+    vertical metal2 $xc($k) $ybar [track $net]
+    via 2 $xc($k) [track $net]
+    onto $net $xc($k)
+}
+
+# each group runs from its right end to its left, so rf ends next to the window switch
+set ends {}
+foreach group {b1 b2 b3 b4 f} inner {{} g2 g3 g4 gf} {
+    set m [lsort -integer -decreasing $members($group)]
+    for {set j 0} {$j < [llength $m] - 1} {incr j} {
+        set k1 [lindex $m $j]
+        set k2 [lindex $m [expr {$j + 1}]]
+        if {$j % 2 == 0} {
+            set yt [expr {$ytbar + 1.2 + [dict get $topline $group] * $pitch}]
+            set yend $ytbar
+        } else {
+            set yt [track $inner]
+            set yend $ybar
+        }
+        foreach k [list $k1 $k2] {
+            vertical metal2 $xc($k) $yend $yt
+            via 2 $xc($k) $yt
+        }
+        hw metal3 $yt $xc($k1) $xc($k2)
+    }
+    dict set ends $group [list [lindex $m 0] [lindex $m end]]
+}
+down 31 t1
+down [lindex [dict get $ends b1] 0] t1
+down [lindex [dict get $ends b1] 1] t2
+down [lindex [dict get $ends b2] 0] t2
+down [lindex [dict get $ends b2] 1] t3
+down [lindex [dict get $ends b3] 0] t3
+down [lindex [dict get $ends b3] 1] t4
+down [lindex [dict get $ends b4] 0] t4
+down [lindex [dict get $ends b4] 1] t5
+down [lindex [dict get $ends f] 0] t5
+down [lindex [dict get $ends f] 1] rf
+
+# bit 0's top end is the filter input
+set xin [expr {$xc(31) + 0.5}]
+stack $xin $ytbar 2 4
+vertical metal4 $xin $ytbar [track in]
+via 3 $xin [track in]
+onto in $xin
+
+# dummies shorted to vssa
+foreach k {0 62} {
+    vw metal2 $xc($k) $ybar $ytbar
+    down $k vssa
+}
+
+# clamp capacitor Ccl, four units; its bottom plate is the clamp input
+set xccl [expr {$xc(62) + 4.0}]
+lassign [caps ccl 4 30.2 $xccl $ycap cl_out cl_in] xcl ycl
+pin cl_in metal5 $xcl $ycl
+
+# supply rails and their ties
+set xr0 -3.0
+set xr1 [expr {max($rowend, $xccl + 4 * 32.4)}]
+dict for {net y} $rails { hw metal3 $y $xr0 $xr1 0.8 }
+set xv [expr {$xr0 + 0.6}]
+vertical metal4 $xv [dict get $rails vssa] [track vssa]
+via 3 $xv [dict get $rails vssa]
+via 3 $xv [track vssa]
+onto vssa $xv
+
+# channel tracks
+dict for {net xs} $pins {
+    hw metal3 [track $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# ports
+pin lpf_in metal3 $xin [track in]
+pin lpf_out metal3 [lindex [dict get $pins out] 0] [track out]
+pin cl_out metal3 [lindex [dict get $pins cl_out] 0] [track cl_out]
+foreach net {fi fr cl vcl} { pin $net metal3 [lindex [dict get $pins $net] 0] [track $net] }
+for {set bit 0} {$bit < 5} {incr bit} { pin code$bit metal3 $codepin($bit) [track ls${bit}_code] }
+foreach net {vdda vddd vssa} { pin $net metal3 [expr {$xr0 + 0.2}] [dict get $rails $net] }
+
+select top cell
+gds write core_magic.gds
+puts "core: [box values]"
+quit -noprompt
