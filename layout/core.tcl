@@ -29,8 +29,12 @@ proc via {n x y} {
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# the inner pads of a stack are grown to the metals' minimum area
 proc stack {x y from to} {
     for {set n $from} {$n < $to} {incr n} { via $n $x $y }
+    for {set n [expr {$from + 1}]} {$n < $to} {incr n} {
+        rect metal$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
 }
 
 # metal4 and metal2 verticals share x only when their spans are apart
@@ -84,7 +88,7 @@ proc onto {net x} {
 
 # one transistor of the row, ring on (x, 0); gate, drain and a signal source rise to their tracks
 proc mos {name kind w l nf x g d s} {
-    global rails gap
+    global rails gap lastring
     if {![dict exists $rails $s]} { set x [expr {$x + 0.8}] }
     set p [place $kind $name $x 0 w $w l $l nf $nf guard 1 conn_gates 1 topc 1 botc 1 \
         viagate 0 gtc 0 full_metal 0]
@@ -93,9 +97,22 @@ proc mos {name kind w l nf x g d s} {
     set rx2 [expr {$ox + $fx2}]
     set ry1 [expr {$oy + $fy1}]
     set ry2 [expr {$oy + $fy2}]
+    set lastring [list $rx1 $ry1 $rx2 $ry2]
     set step [expr {$l + 0.38}]
     set strips {}
     for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$ox + ($i - $nf / 2.0) * $step}] }
+
+    # small metal1 pieces of the smallest devices grown to the minimum area
+    if {$l < 0.3} {
+        set yb [expr {$oy - $w / 2.0 - 0.22}]
+        rect metal1 [expr {$ox - 0.4}] [expr {$yb - 0.08}] [expr {$ox + 0.4}] [expr {$yb + 0.08}]
+    }
+    if {$w < 0.5} {
+        set x0 [lindex $strips 0]
+        set x1 [lindex $strips end]
+        rect metal1 [expr {$x0 - 0.15}] [expr {$oy - 0.105}] [expr {$x0 + 0.3}] [expr {$oy + 0.105}]
+        rect metal1 [expr {$x1 - 0.3}] [expr {$oy - 0.105}] [expr {$x1 + 0.15}] [expr {$oy + 0.105}]
+    }
 
     # gate out through the open top of the ring
     set gx [expr {$ox + (0.5 - $nf / 2.0) * $step}]
@@ -109,7 +126,10 @@ proc mos {name kind w l nf x g d s} {
 
     # drain strips strapped on metal3
     set xd [expr {$rx2 + 0.6}]
-    for {set i 0} {$i <= $nf} {incr i 2} { via 2 [lindex $strips $i] $oy }
+    for {set i 0} {$i <= $nf} {incr i 2} {
+        via 2 [lindex $strips $i] $oy
+        if {$w <= 0.5} { vw metal2 [lindex $strips $i] [expr {$oy - 0.1}] [expr {$oy + 0.1}] }
+    }
     hw metal3 $oy [lindex $strips 0] $xd
     via 3 $xd $oy
     vertical metal4 $xd $oy [track $d]
@@ -196,9 +216,13 @@ for {set bit 0} {$bit < 5} {incr bit} {
     set x [mos mi1_$bit sg13_lv_pmos 1 0.13 1 $x $in $inb vddd]
     set x [mos mn1_$bit sg13_hv_nmos 5 0.45 2 $x $in $xn vssa]
     set x [mos mn2_$bit sg13_hv_nmos 5 0.45 2 $x $inb $xbn vssa]
+    set well $x
     set x [mos mp1_$bit sg13_hv_pmos 0.3 2 1 $x $xbn $xn vdda]
     set x [mos mp2_$bit sg13_hv_pmos 0.3 2 1 $x $xn $xbn vdda]
     set x [mos mp3_$bit sg13_hv_pmos 4 0.5 1 $x $xn c$bit vdda]
+
+    # the three vdda wells closer than NW.b are joined
+    rect nwell [expr {$well - 0.77}] -0.77 [expr {$x - $gap + 0.77}] [expr {[lindex $lastring 3] + 0.77}]
     set x [mos mn3_$bit sg13_hv_nmos 2 0.6 1 $x $xn c$bit vssa]
     set x [mos mp4_$bit sg13_hv_pmos 4 0.5 1 $x $xbn c${bit}b vdda]
     set x [mos mn4_$bit sg13_hv_nmos 2 0.6 1 $x $xbn c${bit}b vssa]
@@ -231,7 +255,6 @@ proc caps {prefix n size x0 y0 top bottom} {
         place cap_cmim $prefix$i $x $y0 w $size l $size wmax 31 lmax 31
         set xc [expr {$x + $span / 2.0}]
         rect metal5 [expr {$xc - 2.0}] $yb [expr {$xc + 2.0}] $y0
-        if {$i > 0} { rect metal5 [expr {$x - 1.0}] $yb $x [expr {$yb + 1.0}] }
     }
     rect metal5 $x0 [expr {$yb - 0.5}] [expr {$x0 + ($n - 1) * $step + $span}] [expr {$yb + 0.5}]
     set yc [expr {$y0 + $span / 2.0}]
@@ -249,7 +272,7 @@ proc caps {prefix n size x0 y0 top bottom} {
 
 set ycap [expr {$ytop + 6.0}]
 lassign [caps cf 2 25.8 0.0 $ycap out vssa] xcf ycf
-stack $xcf $ycf 3 5
+via 4 $xcf $ycf
 vertical metal4 $xcf $ycf [track vssa]
 via 3 $xcf [track vssa]
 onto vssa $xcf
@@ -347,7 +370,8 @@ onto vssa $xv
 
 # channel tracks
 dict for {net xs} $pins {
-    hw metal3 [track $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    hw metal3 [track $net] $x1 [tcl::mathfunc::max [expr {$x1 + 0.6}] {*}$xs]
 }
 
 # ports
