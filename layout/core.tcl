@@ -183,16 +183,16 @@ set pins [dict create]
 
 # filter switches and their drivers
 set x 0.0
-set x [mos mn1 sg13_hv_nmos 1 0.6 1 $x fi fib vssa]
-set x [mos mp1 sg13_hv_pmos 2 0.5 1 $x fi fib vdda]
-set x [mos mn2 sg13_hv_nmos 4 0.6 1 $x fib fid vssa]
-set x [mos mp2 sg13_hv_pmos 8 0.5 1 $x fib fid vdda]
-set x [mos mw sg13_hv_nmos 7.5 0.6 4 $x fid rf out]
-set x [mos mr sg13_hv_nmos 10 0.6 4 $x frd out vssa]
-set x [mos mn4 sg13_hv_nmos 8 0.6 1 $x frb frd vssa]
-set x [mos mp4 sg13_hv_pmos 8 0.5 2 $x frb frd vdda]
-set x [mos mn3 sg13_hv_nmos 2 0.6 1 $x fr frb vssa]
 set x [mos mp3 sg13_hv_pmos 4 0.5 1 $x fr frb vdda]
+set x [mos mn3 sg13_hv_nmos 2 0.6 1 $x fr frb vssa]
+set x [mos mp4 sg13_hv_pmos 8 0.5 2 $x frb frd vdda]
+set x [mos mn4 sg13_hv_nmos 8 0.6 1 $x frb frd vssa]
+set x [mos mr sg13_hv_nmos 10 0.6 4 $x frd out vssa]
+set x [mos mw sg13_hv_nmos 7.5 0.6 4 $x fid out rf]
+set x [mos mp2 sg13_hv_pmos 8 0.5 1 $x fib fid vdda]
+set x [mos mn2 sg13_hv_nmos 4 0.6 1 $x fib fid vssa]
+set x [mos mp1 sg13_hv_pmos 2 0.5 1 $x fi fib vdda]
+set x [mos mn1 sg13_hv_nmos 1 0.6 1 $x fi fib vssa]
 
 # trim bypass pairs, the pmos well on the follower side
 set nodes {in t1 t2 t3 t4 t5}
@@ -279,7 +279,7 @@ onto vssa $xcf
 
 # rppd string: 61 units and two dummies in one row, every binary group common-centroid
 # about bit 0's unit in the centre, the groups interleaved along the row
-set xs0 60.0
+set xs0 57.0
 set unit 2.6
 set yr [expr {$ytop + 1.2 + 2.23}]
 set ybar [expr {$yr - 2.23}]
