@@ -37,7 +37,7 @@ proc stack {x y from to} {
     }
 }
 
-# metal4 and metal2 verticals share x only when their spans are apart
+# a vertical that would touch another on its layer stops the script
 proc vertical {layer x y1 y2} {
     global verticals
     set lo [expr {min($y1, $y2)}]
@@ -237,7 +237,6 @@ set x [mos ms sg13_hv_nmos 10 0.6 4 $x cld vcl cl_out]
 set rowend $x
 set ytop [track g2]
 
-# filter capacitor Cf, two units on vssa
 proc via5 {x y} {
     rect metal5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
     rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
@@ -260,7 +259,6 @@ proc caps {prefix n size x0 y0 top bottom} {
     set yc [expr {$y0 + $span / 2.0}]
     hw metal6 $yc [expr {$x0 + $span / 2.0}] [expr {$x0 + ($n - 1) * $step + $span / 2.0}] 2.0
     set xt [expr {$x0 + $span / 2.0 + 4.0}]
-    set yt [expr {$y0 + 0.6}]
     vw metal6 $xt $yc [expr {$yb - 3.0}] 2.0
     via5 $xt [expr {$yb - 3.0}]
     via 4 $xt [expr {$yb - 3.0}]
@@ -270,6 +268,7 @@ proc caps {prefix n size x0 y0 top bottom} {
     return [list [expr {$x0 + $span / 2.0 - 4.0}] $yb]
 }
 
+# filter capacitor Cf, two units on vssa
 set ycap [expr {$ytop + 6.0}]
 lassign [caps cf 2 25.8 0.0 $ycap out vssa] xcf ycf
 via 4 $xcf $ycf

@@ -1,8 +1,10 @@
 """Adds EXTBlock (111/0) over every rppd body of a GDS written by Magic.
 
-Magic writes rppd without it, and the kit's DRC and LVS need it to see a resistor.
-The block follows the pSD that Magic draws around each resistor, which encloses
-the poly by 0.18 um as rule Rppd.d asks.
+Magic writes rppd without it, and LVS sees no resistor without it. The block
+follows the pSD that Magic draws around each resistor, which encloses the poly
+by 0.18 um as rule Rppd.d asks.
+
+    python3 layout/extblock.py MAGIC.gds OUT.gds
 """
 import sys
 
