@@ -17,7 +17,7 @@ unexport TEMP
 
 .PHONY: all netlists rtl typ cal inl noise buffer comp model test signoff clean crossings
 
-all: netlists rtl build/overstress/probes.sp build/core/core.spice
+all: netlists rtl build/overstress/probes.sp build/core/core.spice build/core/channel_core.spice layout
 
 netlists: $(NETLISTS)
 
@@ -29,16 +29,26 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/tmp.$*/$*.spice > $@
 	rm -rf build/xschem/tmp.$*
 
-# the chain bench's probes of every transistor's gate and drain voltages
-build/overstress/probes.sp: scripts/overstress.py benches/chain.sp benches/include/chain_meas.sp spice/core.sp spice/urbcds.sp $(NETLISTS)
-	mkdir -p build/overstress
-	$(PYTHON) scripts/overstress.py --out $@ $(NETLISTS) spice/core.sp spice/urbcds.sp > build/overstress/devices.txt
-
-# the drawn core's schematic: its children and the hand-written level
+# the drawn core's schematic: its children and the hand-written level; the channel lists lvlshift as a
+# cell of its own, since the comparator's enables use it too, so its copy of the core leaves it out
 CORE_CELLS := lpf trim lvlshift clamp
 build/core/core.spice: $(patsubst %,build/xschem/%.spice,$(CORE_CELLS)) spice/core.sp
 	mkdir -p build/core
 	cat $^ > $@
+
+build/core/channel_core.spice: $(patsubst %,build/xschem/%.spice,$(filter-out lvlshift,$(CORE_CELLS))) spice/core.sp
+	mkdir -p build/core
+	cat $^ > $@
+
+# the chain bench's probes of every transistor's gate and drain voltages
+# the chain bench simulates the extracted core, so the core's devices are probed by their extracted names
+CHANNEL_NETLISTS := $(filter-out $(patsubst %,build/xschem/%.spice,$(filter-out lvlshift,$(CORE_CELLS))),$(NETLISTS))
+build/overstress/probes.sp: scripts/overstress.py benches/chain.sp benches/include/chain_meas.sp spice/urbcds.sp $(CHANNEL_NETLISTS) build/extracted/core.spice
+	mkdir -p build/overstress
+	$(PYTHON) scripts/overstress.py --out $@ $(CHANNEL_NETLISTS) build/extracted/core.spice spice/urbcds.sp > build/overstress/devices.txt
+
+build/extracted/core.spice: build/layout/core.gds build/core/channel_core.spice build/xschem/lvlshift.spice
+	signoff extract signoff/urbcds.toml core
 
 rtl: build/rtl/cal_sar.vvp
 
@@ -73,7 +83,10 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	echo "open items (signoff/pending):"
 	grep -v '^#' signoff/pending | grep -v '^$$'
-	signoff run signoff/urbcds.toml
+	status=0
+	signoff run signoff/urbcds_core.toml || status=1
+	signoff run signoff/urbcds.toml || status=1
+	exit $$status
 
 # each block's shortest bench once at every crossing, outside CI; the report keeps failed and missing runs
 CROSSING_BENCHES := cal chain inl buffer buffer_settle buffer_noise comp

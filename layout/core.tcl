@@ -276,20 +276,26 @@ vertical metal4 $xcf $ycf [track vssa]
 via 3 $xcf [track vssa]
 onto vssa $xcf
 
-# rppd string: 61 units and two dummies in one row, every binary group common-centroid
+# rppd string: 59 units and two dummies in one row, every binary group common-centroid
 # about bit 0's unit in the centre, the groups interleaved along the row
 set xs0 57.0
 set unit 2.6
-set yr [expr {$ytop + 1.2 + 2.23}]
-set ybar [expr {$yr - 2.23}]
-set ytbar [expr {$yr + 2.23}]
+set length 3.8
+set half [expr {$length / 2 + 0.28}]
+set yr [expr {$ytop + 1.2 + $half}]
+set ybar [expr {$yr - $half}]
+set ytbar [expr {$yr + $half}]
 set topline [dict create b1 0 b2 1 b3 2 b4 3 f 4]
-for {set k 0} {$k < 63} {incr k} {
+set count 61
+set centre 30
+# the outermost odd places go to bit 4, so the fixed part keeps 28 units
+for {set k 0} {$k < $count} {incr k} {
     set xc($k) [expr {$xs0 + 1.0 + $k * $unit}]
-    place rppd r$k [expr {$xc($k) - 1.0}] [expr {$yr - 2.38}] w 2 l 3.9 bar 0 guard 0
-    set d [expr {abs($k - 31)}]
+    place rppd r$k [expr {$xc($k) - 1.0}] [expr {$yr - $length / 2 - 0.43}] w 2 l $length bar 0 guard 0
+    set d [expr {abs($k - $centre)}]
     if {$d == 0} { set group b0
-    } elseif {$d == 31} { set group dummy
+    } elseif {$d == $centre} { set group dummy
+    } elseif {$d == $centre - 1} { set group b4
     } elseif {$d % 2 == 1} { set group f
     } elseif {$d % 4 == 2} { set group b4
     } elseif {$d % 8 == 4} { set group b3
@@ -327,7 +333,7 @@ foreach group {b1 b2 b3 b4 f} inner {{} g2 g3 g4 gf} {
     }
     dict set ends $group [list [lindex $m 0] [lindex $m end]]
 }
-down 31 t1
+down $centre t1
 down [lindex [dict get $ends b1] 0] t1
 down [lindex [dict get $ends b1] 1] t2
 down [lindex [dict get $ends b2] 0] t2
@@ -340,20 +346,20 @@ down [lindex [dict get $ends f] 0] t5
 down [lindex [dict get $ends f] 1] rf
 
 # bit 0's top end is the filter input
-set xin [expr {$xc(31) + 0.5}]
+set xin [expr {$xc($centre) + 0.5}]
 stack $xin $ytbar 2 4
 vertical metal4 $xin $ytbar [track in]
 via 3 $xin [track in]
 onto in $xin
 
 # dummies shorted to vssa
-foreach k {0 62} {
+foreach k [list 0 [expr {$count - 1}]] {
     vw metal2 $xc($k) $ybar $ytbar
     down $k vssa
 }
 
 # clamp capacitor Ccl, four units; its bottom plate is the clamp input
-set xccl [expr {$xc(62) + 4.0}]
+set xccl [expr {$xc([expr {$count - 1}]) + 4.0}]
 lassign [caps ccl 4 30.2 $xccl $ycap cl_out cl_in] xcl ycl
 pin cl_in metal5 $xcl $ycl
 

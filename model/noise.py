@@ -27,7 +27,6 @@ CLAMP_PARASITIC = 0.1e-12
 
 CIRCUIT = """
 .include {netlist}
-.include {root}/spice/core.sp
 {supplies}
 iref vdda iref 20u
 {pixel}
@@ -115,17 +114,33 @@ NOISE_PIXEL = "vpix pix_s 0 dc 2.4 ac 1"
 NOISE_SUPPLIES = "vdda vdda 0 {vdd}\nvddd vddd 0 {vddd}\nvcl vcl 0 1.4"
 
 
+# each sampling capacitor by the cell and plate nets that carry it, in the schematic and in the extracted core
+PLATES = {
+    "cf": [("lpf", "out", "vssa"), ("core", "lpf_out", "vssa")],
+    "ccl": [("clamp", "out", "in"), ("core", "cl_out", "cl_in")],
+    "csh": [("sh", "out", "vssa")],
+}
+
+
 def capacitors(netlist):
     """The cap_cmim instances of Cf, Ccl and Csh as (w, l) lists, read from the cells' netlist."""
     found = {}
-    for cell, name in (("lpf", "cf"), ("clamp", "ccl"), ("sh", "csh")):
-        body = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends", netlist)
-        if not body:
-            raise SystemExit(f"noise: the netlist has no cell {cell}")
-        plates = re.findall(r"(?im)^x\S+ +\S+ +\S+ +cap_cmim +w=(\S+) +l=(\S+)", body[0])
-        if not plates:
-            raise SystemExit(f"noise: cell {cell} has no cap_cmim")
-        found[name] = plates
+    for name, places in PLATES.items():
+        for cell, top, bottom in places:
+            body = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends", netlist)
+            if not body:
+                continue
+            plates = []
+            for line in re.findall(rf"(?im)^x\S+ +{top} +{bottom} +cap_cmim\b.*$", body[0]):
+                size = dict(re.findall(r"(?i)\b([wl])=(\S+)", line))
+                if set(size) != {"w", "l"}:
+                    raise SystemExit(f"noise: a cap_cmim of {name} has no w and l: {line}")
+                plates.append((size["w"], size["l"]))
+            if plates:
+                found[name] = plates
+                break
+        if name not in found:
+            raise SystemExit(f"noise: the netlist has no cap_cmim for {name}")
     return found
 
 

@@ -8,7 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLISTS = [*sorted((ROOT / "build" / "xschem").glob("*.spice")), ROOT / "spice" / "core.sp", ROOT / "spice" / "urbcds.sp"]
+CORE_CHILDREN = {"lpf.spice", "trim.spice", "clamp.spice"}
+NETLISTS = [*sorted(path for path in (ROOT / "build" / "xschem").glob("*.spice") if path.name not in CORE_CHILDREN),
+            ROOT / "build" / "extracted" / "core.spice", ROOT / "spice" / "urbcds.sp"]
 TOKEN = re.compile(r"""[^\s=]+=(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S+)|'[^']*'|"[^"]*"|\{[^}]*\}|\S+""")
 
 
