@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Csh, 2.7 pF in two plates, so the clamp divider brings the trimmed filter near lambda 1.3} 0 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w=29.95e-6 l=29.95e-6 m=1 spiceprefix=X}
+T {Csh, 2.5 pF in two plates, so the clamp divider brings the trimmed filter near lambda 1.3 with the core drawn} 0 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w=28.81e-6 l=28.81e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=p1 lab=out}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=p2 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C2 model=cap_cmim w=29.95e-6 l=29.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C2 model=cap_cmim w=28.81e-6 l=28.81e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=p3 lab=out}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=p4 lab=vssa}
 T {hold switch, complementary so its charge injection partly cancels; Ron Csh under 1 ns} 400 -400 0 0 0.2 0.2 {}
