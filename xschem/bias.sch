@@ -22,14 +22,14 @@ C {devices/lab_pin.sym} 220 -130 0 1 {name=p9 lab=vdda}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=p10 lab=vbp}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=p11 lab=vbp}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=p12 lab=vdda}
-T {10 uA for the cascode gate} 400 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=MB4 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {40 uA for the cascode gate, four times the first cut, so the line is held by a diode of four times the gm} 400 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=MB4 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=p13 lab=vdda}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=p14 lab=vbp}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=p15 lab=vbnc}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=p16 lab=vdda}
-T {long diode at 30 times the sink's density, so vbnc sits near vth + 2.4 vov} 400 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=MB5 l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long diode near 30 times the sink's density, so vbnc sits near vth + 2.4 vov; 3.7 um rather than 4 um keeps vbnc within 4 mV of the 1 um/10 uA diode at every corner, because the narrow device has the higher threshold} 400 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=MB5 l=6u w=3.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=p17 lab=vbnc}
 C {devices/lab_pin.sym} 380 100 0 0 {name=p18 lab=vbnc}
 C {devices/lab_pin.sym} 420 130 0 1 {name=p19 lab=vssa}
@@ -45,11 +45,11 @@ C {devices/lab_pin.sym} 820 -130 0 1 {name=p25 lab=vdda}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=p26 lab=vbp}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=p27 lab=icomp}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=p28 lab=vdda}
-T {decoupling, so the bias lines recover within a pixel} 1000 -300 0 0 0.2 0.2 {}
+T {decoupling, so the bias lines recover within a pixel; vbnc takes 1.2 pF, since more capacitance against the same diode slows the recovery from the follower's kick more than it shrinks the kick} 1000 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=p29 lab=iref}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=p30 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C2 model=cap_cmim w=28.3u l=28.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 70 0 0 {name=p31 lab=vbnc}
 C {devices/lab_pin.sym} 1200 130 0 0 {name=p32 lab=vssa}
 C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
