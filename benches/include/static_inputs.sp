@@ -9,6 +9,11 @@ vcal_src vcal_s 0 1.1
 rcal vcal_s vcal 10
 ccal vcal 0 1n
 
+* the hold node and the idle comparator's inputs start at vcl, as after a hold reset and an auto-zero;
+* between open switches they have no DC path, and without this the operating point fails and ngspice
+* falls back to a transient one
+.ic v(xdut.hold)=1.4 v(xdut.xcomp.xp)=1.4 v(xdut.xcomp.xn)=1.4
+
 .include $ROOT/benches/include/clocks.sp
 
 * code 16, comparator off
