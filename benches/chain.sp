@@ -3,7 +3,8 @@ urbcds chain at the power-up code: gain, crosstalk, reset rejection, power
 
 .param vdd=3.3 vddd=1.2
 * 10 TOhm on every node lets the operating point converge at the fast corner, -20 C
-.option method=gear reltol=1e-4 rshunt=1e13
+* reltol=1e-5 because the rows compare held outputs to 0.01 mV, and at 1e-4 the time steps alone move them by 0.05 mV
+.option method=gear reltol=1e-5 rshunt=1e13
 
 * pixel: 2.4 V reset through 5 kOhm into the 0.5 pF column
 * pixels 6 dark, 7 at 0.6 V, 8 dark, 9 and 10 with the reset 50 mV up, 12 and 13 with it 50 mV down
