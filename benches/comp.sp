@@ -1,6 +1,6 @@
 comp offset and supply current
 .include $ROOT/build/xschem/comp.spice
-.option method=gear reltol=1e-4 rshunt=1e13
+.option method=gear reltol=1e-5 rshunt=1e13
 
 .param vcl=1.40 vcal=1.10 frame=400n
 
@@ -35,6 +35,9 @@ rin src inp 200
 cload inp 0 2p
 
 xcomp inp ref_hi ref_lo strobe az test en out ibias vdda vddd vssa comp
+* the input nodes start at vcl, as after an auto-zero; with az low they have no DC path,
+* and at slow the operating point otherwise falls back to a transient one
+.ic v(xcomp.xp)={vcl} v(xcomp.xn)={vcl}
 cout out 0 10f
 
 .save v(out) i(vdda)
