@@ -1,4 +1,4 @@
-urbcds chain at the power-up code: gain, crosstalk, reset rejection, power
+urbcds chain at code 25: gain, crosstalk, reset rejection, power
 .include $ROOT/benches/include/channel.sp
 
 .param vdd=3.3 vddd=1.2

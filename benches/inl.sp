@@ -1,4 +1,4 @@
-urbcds linearity: 0 to 0.6 V in 0.1 V steps at the power-up code
+urbcds linearity: 0 to 0.6 V in 0.1 V steps at code 25
 .include $ROOT/benches/include/channel.sp
 
 .param vdd=3.3 vddd=1.2

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had only the specification and the plan. They
 worked concrete cases by hand and reported faults that they could show. The table keeps each finding, the
 fix that the design carries, and the bench or run that covers it. A later reading of the plan added case
-C1, on the comparator's auto-zero.
+C1, on the comparator's auto-zero. The review of the first landed channel (L1 to L7) and a reading of the
+changed plan by one reviewer who had only the specification and that plan (D1 to D6) follow in the same
+form.
 
 .. list-table::
    :header-rows: 1
@@ -42,12 +44,12 @@ C1, on the comparator's auto-zero.
      - A one-unit Csh slip could not fail the noise row.
      - serious
      - The planted fault writes Csh ten times small.
-     - not built yet (planted faults are pending)
+     - planted fault csh_small in signoff/urbcds.toml, which must fail the noise row
    * - R6
      - The SFP-well fault could not fail the inl row.
      - serious
      - The planted fault is aimed at function_typ.
-     - not built yet (planted faults are pending)
+     - planted fault sfp_well in signoff/urbcds.toml, which must fail function_typ
    * - R7
      - The buffer's noise was budgeted 40% low.
      - moderate
@@ -90,3 +92,94 @@ C1, on the comparator's auto-zero.
        5 ns late so that the AND cannot glitch while test changes at the pixel edge, and the strobe is
        gated with NOT test, so no decision is taken in a test pixel.
      - cal bench (function_typ); the comparator bench runs the same sequence
+   * - L1
+     - The filter ran at lambda 1.05 after calibration and its string spanned 0.81 to 1.44 at
+       typical, where the specification asks 1.0 to 1.7 and a filter near 1.3.
+     - serious
+     - The string is 59 equal rppd units (2 um by 3.8 um) in groups of 1, 2, 4, 8 and 16 and a fixed
+       part of 28, drawn interdigitated and common-centroid. Csh is 2.5 pF. The extracted core spans
+       lambda 0.955 to 1.922 at typical.
+     - rows span_low and span_high (signoff/urbcds_core.toml, extracted), lambda_cal (1.2 to 1.4) and
+       cal_code_inside (3 to 28) at every corner, gain_mismatch
+   * - L2
+     - The noise estimate used code 16 at every corner.
+     - serious
+     - The noise command finds the slow corner's code by its own search on the chain's gain and prints
+       noise_code and noise_lambda with its entries.
+     - noise command at slow
+   * - L3
+     - lambda from held/level read about 0.1 low and moved with the pixel level.
+     - moderate
+     - lambda is T1/tau with tau from three equally spaced points of the filter node's charging curve,
+       written once in the benches' lambda include and used by the span bench, the calibration bench
+       and the noise command.
+     - tests of the lambda measure (known tau, starting steps of either sign, a flat node)
+   * - L4
+     - A bright pixel kicked the follower's cascode bias, and the chain read 0.24 mV of crosstalk at
+       typical and 0.44 mV at slow.
+     - serious for the stretch row
+     - vbnc comes from a 40 uA diode with 1.2 pF. Holding the bias lines with ideal sources showed that
+       they carry under 0.03 mV of the crosstalk; the rest is the SFP output still settling when the
+       8 ns filter reset opens. The stretch row stays missed at slow.
+     - chain bench, rows crosstalk and crosstalk_stretch; signoff/pending row stretch_crosstalk
+   * - L5
+     - The chain and linearity benches reached their operating point only through ngspice's transient
+       fallback.
+     - moderate
+     - The floating hold node and the idle comparator's inputs start at vcl (.ic), so the operating
+       point converges at the four corners; the calibration bench and the noise command's search ramp
+       their supplies from zero.
+     - chain, inl and comp logs at the four corners
+   * - L6
+     - Sub-millivolt figures moved by 0.05 mV with the deck's line order at reltol=1e-4.
+     - moderate
+     - The chain, linearity and comparator decks run at reltol=1e-5; at slow a 1e-6 run differed by
+       under 0.005 mV.
+     - doc/notes/solver-tolerance.md
+   * - L7
+     - A hand-written runner repeated signoff's corner set-up.
+     - moderate
+     - The make targets call signoff sim; the runner is gone, and tests run ngspice on their own
+       small decks.
+     - make typ and make cal CORNER=ss TEMP=-20 from a fresh clone
+   * - D1
+     - With the bypass NMOS on the substrate, the switch resistance at the calibrated code rises with
+       the pixel level through body effect. A hand calculation gave 0.39 mV of reset shift at
+       slow_cold, code 25, against the 0.2 mV share; the chain at code 25 then read 0.66 mV at
+       slow_cold and 0.59 mV at slow, over the 0.5 mV limit, while the chain at code 16 read 0.12 mV.
+     - serious
+     - The bypass NMOS are three times wider (bit 0 192 um, halving per bit), and the chain bench runs
+       at code 25, near the slow corner's calibrated code, where the most resistance sits in switches.
+     - chain bench, row reset_rejection at every corner
+   * - D2
+     - The SFP's 420 ns source-bias filter is still settling during the first bit decisions after a
+       real power-up.
+     - moderate
+     - None beyond the bench: the calibration bench ramps the supplies from zero and its gain after
+       trim holds at every corner, which includes this drift.
+     - cal bench at every corner
+   * - D3
+     - The trim step is about 1.26% at slow, larger than the 1.04% of the error table.
+     - moderate
+     - None yet; the comparator's reference offset stays at half the old step.
+     - gain_mismatch at slow (8 samples)
+   * - D4
+     - The three-point lambda leaves out the window switch's injection and the reset pedestal, so a
+       gain model built on it alone would miss by several percent.
+     - moderate
+     - To be carried by the behavioural model's injection term; lambda stays the noise and span
+       definition.
+     - row model_gain, pending with the model
+   * - D5
+     - The buffer's tail degeneration costs headroom at slow_cold, and its mirror resistors lower the
+       mirror pole.
+     - moderate
+     - None: the buffer benches show 0.50 V across the tail device at slow_cold with a 1.45 V input and
+       a phase margin of at least 71.6 deg at every corner.
+     - buffer and buffer_settle benches at every corner
+   * - D6
+     - Ron times Csh of the hold switch is 1.1 ns at typical and up to 3 ns at slow_cold, above the
+       plan's 1 ns.
+     - minor
+     - None: sh opens 20 ns after the hold, which leaves under 0.05 mV.
+     - chain bench, row reset_rejection at slow_cold
