@@ -98,7 +98,7 @@ form.
      - serious
      - The string is 59 equal rppd units (2 um by 3.8 um) in groups of 1, 2, 4, 8 and 16 and a fixed
        part of 28, drawn interdigitated and common-centroid. Csh is 2.5 pF. The extracted core spans
-       lambda 0.955 to 1.922 at typical.
+       lambda 0.956 to 1.804 at typical (signoff run of signoff/urbcds_core.toml in this work).
      - rows span_low and span_high (signoff/urbcds_core.toml, extracted), lambda_cal (1.2 to 1.4) and
        cal_code_inside (3 to 28) at every corner, gain_mismatch
    * - L2
@@ -148,9 +148,11 @@ form.
        slow_cold, code 25, against the 0.2 mV share; the chain at code 25 then read 0.66 mV at
        slow_cold and 0.59 mV at slow, over the 0.5 mV limit, while the chain at code 16 read 0.12 mV.
      - serious
-     - The bypass NMOS are three times wider (bit 0 192 um, halving per bit), and the chain bench runs
-       at code 25, near the slow corner's calibrated code, where the most resistance sits in switches.
-     - chain bench, row reset_rejection at every corner
+     - Not fixed. Three sizes of the bypass NMOS were run at code 25: the first size gave 0.59 and
+       0.66 mV (slow, slow_cold), three times wider 1.00 and 0.89 mV, half size 0.51 and 0.60 mV, so
+       the channel and junction charge of the substrate NMOS bends the gain more than its resistance.
+       The half size is kept, and the chain bench now runs at code 25, where the row shows the miss.
+     - chain bench, row reset_rejection (in signoff/pending with these figures)
    * - D2
      - The SFP's 420 ns source-bias filter is still settling during the first bit decisions after a
        real power-up.

@@ -1,6 +1,6 @@
 # urbcds
 
-urbcds is the column readout channel of an image sensor on IHP SG13G2. It reads one pixel every 200 ns (5 MS/s) by correlated double sampling with a reset RC lowpass, the improved CDS of Wey and Guggenbühl ("Low-noise charge detection in CCD image sensors", sections 4 and 5). The lowpass capacitor is emptied before the reference phase and again before the signal phase, so both phases start from the same state, frozen reset noise and pixel-to-pixel smear cancel, and the filter runs at a phase-to-time-constant ratio near 1.1 after trim instead of 5 (estimated from the ratio measured on the filter alone at codes 0 and 31, in hand runs with an ideal input). At start-up the channel trims its own filter resistor with a 5-bit successive-approximation search, so that its gain is 0.5 V/V within 2% at every corner.
+urbcds is the column readout channel of an image sensor on IHP SG13G2. It reads one pixel every 200 ns (5 MS/s) by correlated double sampling with a reset RC lowpass, the improved CDS of Wey and Guggenbühl ("Low-noise charge detection in CCD image sensors", sections 4 and 5). The lowpass capacitor is emptied before the reference phase and again before the signal phase, so both phases start from the same state, frozen reset noise and pixel-to-pixel smear cancel, and the filter runs at a phase-to-time-constant ratio near 1.3 after trim instead of 5 (1.26 to 1.33 at the calibrated codes in single calibration runs of this work). At start-up the channel trims its own filter resistor with a 5-bit successive-approximation search, so that its gain is 0.5 V/V within 2% at every corner.
 
 Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or a cap_cmim capacitor of the kit. The search logic runs on the 1.2 V supply.
 
@@ -25,6 +25,8 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
 ```
 
 ## Results
+
+The table below is from the earlier CI run of the first channel, on schematics. The channel has since changed (unit trim string, Csh 2.5 pF, the drawn core simulated extracted, stiffer cascode bias, buffer tail degeneration, benches at code 25); its figures from this work's single runs are in doc/design_review.rst and signoff/pending, and the next CI run gives the full set.
 
 | row | limit | worst figure | where | from |
 |---|---|---|---|---|
@@ -67,7 +69,7 @@ Every block is a first cut on schematics with estimated wire loads. Nothing is d
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem with the kit's xschemrc (PDK=ihp-sg13g2), Icarus Verilog 13 through ngspice's d_cosim, Python 3.11 with NumPy, and signoff. Leaf cells are xschem schematics in xschem/, netlisted by the Makefile into build/xschem/. The core and the chain are hand-written SPICE in spice/. Benches are plain ngspice decks in benches/, and scripts/runspice.py runs one at one corner for the make targets. The noise estimate and its window are Python in model/.
+ngspice 45 with the kit's OSDI models, xschem with the kit's xschemrc (PDK=ihp-sg13g2), Icarus Verilog 13 through ngspice's d_cosim, Python 3.11 with NumPy, and signoff. Leaf cells are xschem schematics in xschem/, netlisted by the Makefile into build/xschem/. The core and the chain are hand-written SPICE in spice/. Benches are plain ngspice decks in benches/, and the make targets run one at one corner through `signoff sim`. The core is drawn by layout/core.tcl in Magic and signed off extracted in signoff/urbcds_core.toml. The noise estimate and its window are Python in model/.
 
 ## Documents
 
