@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {string of equal rppd units, 2 um by 3.8 um, 527 Ohm each with its 35 Ohm of contacts; groups of 1, 2, 4, 8 and 16 units are the trim bits, placed at the follower end where the bypass switches are driven hard} 0 -1400 0 0 0.2 0.2 {}
-T {fixed part of 28 units; with the follower and the closed switches counted, the extracted core runs from lambda 0.96 at code 0 to 1.80 at code 31 at typical, so every corner calibrates at least five codes from either end} 0 -1340 0 0 0.2 0.2 {}
+T {fixed part of 28 units; with the follower and the closed switches counted, the extracted core runs from lambda 0.96 at code 0 to 1.80 at code 31 at typical} 0 -1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -1200 0 0 {name=RU0_0 w=2e-6 l=3.8e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -1230 0 0 {name=pu1a lab=in}
 C {devices/lab_pin.sym} 0 -1170 0 0 {name=pu1b lab=t1}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {complementary bypass switches; the PMOS sits in its own n-well with its body on the follower side, so the pair conducts evenly over the string levels; the NMOS is half its first size, since on the substrate its channel and junction charge bend the gain with the level more than its resistance does; both scale with their segment so the binary weights hold} 0 -500 0 0 0.2 0.2 {}
+T {complementary bypass switches; the PMOS sits in its own n-well with its body on the follower side; the NMOS on the substrate is half its first size, since its channel and junction charge bend the gain with the level more than its resistance does, and it still misses the reset rejection at code 25 at slow; both scale with their segment so the binary weights hold} 0 -500 0 0 0.2 0.2 {}
 T {bit 0 to bit 4 from left to right; the NMOS bodies are on the substrate so the core needs no isolated well} 0 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=0.6u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p1 lab=in}

@@ -65,7 +65,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 
 ## Status
 
-Every block is a first cut on schematics with estimated wire loads. Nothing is drawn yet, so the gain row is judged on the schematic, and the core's layout, the planted faults, the behavioural model's gain part, the logic's own bench and its OpenROAD flow, the crossings of the corners and the datasheet are still to come. They stand in signoff/pending with their reasons. The noise figure is an estimate: ngspice has no periodic noise analysis, so each phase's .noise spectrum is sampled by the model, and the kT/C of each sampling capacitor is added analytically.
+The core (lowpass with its trim string, level shifters and clamp) is drawn in Magic Tcl and every row of the channel runs on it extracted, capacitance only. The other blocks are schematics with estimated wire loads. The reset rejection at the slow corners' calibrated code, the crossings, the behavioural model's gain part, the logic's own bench and its OpenROAD flow and the datasheet are still open. They stand in signoff/pending with their reasons. The noise figure is an estimate: ngspice has no periodic noise analysis, so each phase's .noise spectrum is sampled by the model, and the kT/C of each sampling capacitor is added analytically.
 
 ## Tools
 
