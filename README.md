@@ -26,27 +26,29 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
 
 ## Results
 
-The table below is from the earlier CI run of the first channel, on schematics. The channel has since changed (unit trim string, Csh 2.5 pF, the drawn core simulated extracted, stiffer cascode bias, buffer tail degeneration, benches at code 25); its figures from this work's single runs are in doc/design_review.rst and signoff/pending, and the next CI run gives the full set.
+Every figure below comes from one run of .ci/run on a clean clone of the commit "Review table and README follow the bypass-switch runs and the make targets", with an empty HOME (38.6 minutes on 8 cores). The core (lowpass, trim string, level shifters, clamp) was simulated from its extracted layout, capacitance only, and every other cell from its schematic with estimated wire loads. The logic ran through d_cosim. The chain and linearity benches run at code 25.
 
 | row | limit | worst figure | where | from |
 |---|---|---|---|---|
-| function_typ: gain after calibration, typical | 0.49 to 0.51 V/V | 0.5001 V/V | typ | schematic |
-| gain: gain after calibration, every corner | 0.49 to 0.51 V/V | 0.4988 to 0.5008 V/V | slow_cold (low), all four corners | schematic (the extracted core is not drawn yet) |
-| gain_mismatch: 8 fixed-seed samples each at typ and slow | 0.49 to 0.51 V/V | 0.4990 to 0.5010 V/V | typ sample 2 (low) | schematic |
-| cal_clocks: pixel clocks from reset release to done | at most 64 | 16 | every corner | schematic and logic |
-| reset_rejection: 50 mV reset shift, dark and 0.6 V pixel, input-referred | at most 0.5 mV | 0.122 mV | slow | schematic |
-| crosstalk: dark after a 0.6 V pixel, input-referred | at most 0.6 mV | 0.441 mV | slow | schematic |
-| crosstalk_stretch | at most 0.12 mV | 0.441 mV, missed | slow | schematic |
-| inl: endpoint, 0 to 0.6 V | at most 1 % | 0.075 % | slow | schematic |
-| noise: input-referred, 5 MS/s, estimate from .noise | at most 300 uV rms | 246 uV rms | slow | schematic, estimate |
-| noise_stretch | at most 200 uV rms | 246 uV rms, missed | slow | schematic, estimate |
-| power: analog, comparator idle | at most 3.5 mW | 2.58 mW | typ | schematic |
-| comp_offset: mean plus 3 sigma of 30 samples | at most 3.0 mV | 2.15 mV | typ | schematic |
-| buffer_pm: phase margin into 2 pF | at least 60 deg | 72.0 deg | fast | schematic |
-| cal_code_inside (the project's own row): final code | 1 to 30 | 2 to 27 | fast (2), slow (27) | schematic |
-| model_gain, logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | not built yet | | listed in signoff/pending |
+| function_typ: gain after calibration, typical | 0.49 to 0.51 V/V | 0.5022 V/V | typ | extracted core |
+| gain: gain after calibration, every corner | 0.49 to 0.51 V/V | 0.4964 to 0.5029 V/V | slow_cold (low) | extracted core |
+| gain_mismatch: 8 fixed-seed samples each at typ and slow | 0.49 to 0.51 V/V | 0.4995 to 0.5017 V/V | typ sample 3 (high) | extracted core |
+| cal_clocks | at most 64 | 16 | every corner | extracted core and logic |
+| reset_rejection: 50 mV reset shift, input-referred | at most 0.5 mV | 0.599 mV, missed | slow_cold (0.22 mV at typ) | extracted core |
+| crosstalk: dark after a 0.6 V pixel | at most 0.6 mV | 0.126 mV | slow | extracted core |
+| crosstalk_stretch | at most 0.12 mV | 0.126 mV, missed | slow | extracted core |
+| inl: endpoint, 0 to 0.6 V | at most 1 % | 0.124 % | slow | extracted core |
+| noise: input-referred, 5 MS/s, estimate from .noise | at most 300 uV rms | 214 uV rms | slow | extracted core, estimate |
+| noise_stretch | at most 200 uV rms | 214 uV rms, missed | slow | extracted core, estimate |
+| power: analog, comparator idle | at most 3.5 mW | 2.71 mW | typ | extracted core |
+| comp_offset: 3 sigma of 30 samples | at most 3.0 mV | 2.14 mV | typ | schematic |
+| buffer_pm: phase margin into 2 pF | at least 60 deg | 71.6 deg | fast | schematic |
+| lambda_cal (own row): lambda at the calibrated code | 1.2 to 1.4 | 1.225 to 1.262 | slow (low) | extracted core |
+| cal_code_inside (own row): final code | 3 to 28 | 5 to 25 | fast (5), slow (25) | extracted core |
+| buffer_gbw, buffer_startup, buffer_settle, buffer_noise_excess (own rows) | 25 MHz, 100 uV, 100 uV, 2.8 | 32.5 MHz, 50.4 uV, 7.4 uV, 2.64 | slow, slow_cold, slow, fast | schematic |
+| span_low, span_high (core alone) | at most 1.0, at least 1.7 | 0.956, 1.804 | typ | extracted core |
 
-Every figure above comes from one run of `signoff run signoff/urbcds.toml` in CI on a clean clone of the commit in which the chain and linearity benches share their static inputs (841 s), with the schematics netlisted from xschem and the logic simulated through d_cosim. The untrimmed gain at the power-up code 16 ran from 0.442 (slow) to 0.562 (fast) in that run's chain bench, and the final codes were 16 at typ, 27 at slow, 25 at slow_cold and 2 at fast. At the fast corner (3.6 V) the chain bench's probes found at most 3.66 V from gate to source or drain (the window switch) and 3.65 V across a device (a hold-reset driver), above the kit's 3.3 V rating. The untrimmed output offset, which is reported and not binding, was -16 mV at typ. Figures near 0.1 mV carry about 0.05 mV of solver noise: the same circuit with its deck lines in another order gave 0.105 mV of reset shift and 0.391 mV of crosstalk at slow in an earlier CI run.
+The core's configuration ended SIGNOFF PASS, with zero DRC errors, an LVS match and the layout fault caught. The channel's configuration ended SIGNOFF OPEN, with its two planted circuit faults caught. Its open rows are reset_rejection and the model and logic rows not built yet, all in signoff/pending.
 
 ## Use
 
