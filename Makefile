@@ -93,21 +93,24 @@ CROSSING_BENCHES := cal chain inl buffer buffer_settle buffer_noise comp
 CROSSINGS = $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('signoff/crossings.toml', 'rb'))['corner']))")
 RUN_BENCHES ?= $(CROSSING_BENCHES)
 RUN_CROSSINGS ?= $(CROSSINGS)
-JOBS ?= 2
 
 crossings: all
 	rm -rf build/crossings
 	mkdir -p build/crossings
+	# one crossing a core, its benches one after another
 	for corner in $(RUN_CROSSINGS); do
-	  for bench in $(RUN_BENCHES); do
-	    status=0
-	    signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0 -j $(JOBS) > build/crossings/$$bench.$$corner.log 2>&1 || status=$$?
-	    echo $$status > build/crossings/$$bench.$$corner.rc
-	    head -1 build/crossings/$$bench.$$corner.log
-	  done
+	  (
+	    for bench in $(RUN_BENCHES); do
+	      status=0
+	      signoff sim signoff/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/run.$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=$$?
+	      echo $$status > build/crossings/$$bench.$$corner.rc
+	      head -1 build/crossings/$$bench.$$corner.log
+	    done
+	  ) &
 	done
+	wait
 	$(PYTHON) scripts/crossings.py --config signoff/crossings.toml --logs build/crossings --benches $(CROSSING_BENCHES) \
-	  --command "make crossings RUN_BENCHES='$(RUN_BENCHES)' RUN_CROSSINGS='$(RUN_CROSSINGS)' JOBS=$(JOBS)" --out doc/crossings.md
+	  --command "make crossings RUN_BENCHES='$(RUN_BENCHES)' RUN_CROSSINGS='$(RUN_CROSSINGS)'" --out doc/crossings.md
 
 clean:
 	rm -rf build

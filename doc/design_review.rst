@@ -148,11 +148,14 @@ form.
        slow_cold, code 25, against the 0.2 mV share; the chain at code 25 then read 0.66 mV at
        slow_cold and 0.59 mV at slow, over the 0.5 mV limit, while the chain at code 16 read 0.12 mV.
      - serious
-     - Not fixed. Three sizes of the bypass NMOS were run at code 25: the first size gave 0.59 and
-       0.66 mV (slow, slow_cold), three times wider 1.00 and 0.89 mV, half size 0.51 and 0.60 mV, so
-       the channel and junction charge of the substrate NMOS bends the gain more than its resistance.
-       The half size is kept, and the chain bench now runs at code 25, where the row shows the miss.
-     - chain bench, row reset_rejection (in signoff/pending with these figures)
+     - Fixed. Three sizes of the bypass NMOS were run at code 25 first: the first size gave 0.59 and
+       0.66 mV (slow, slow_cold), three times wider 1.00 and 0.89 mV, half size 0.51 and 0.60 mV.
+       Probed chain runs then showed that the NMOS and PMOS pull the switch resistance in opposite
+       directions with the level, and that an isolated p-well makes it worse. With the NMOS at half
+       size and the PMOS at 0.8 of its first width, the chain at code 25 read 0.26 mV at slow,
+       0.24 mV at slow_cold, 0.18 mV at typ and 0.19 mV at fast, on the extracted core in single
+       signoff sim runs.
+     - chain bench, row reset_rejection at every corner at code 25
    * - D2
      - The SFP's 420 ns source-bias filter is still settling during the first bit decisions after a
        real power-up.

@@ -200,7 +200,7 @@ foreach bit {0 1 2 3 4} nfn {4 2 1 1 1} wn {8 8 8 4 2} nfp {16 8 4 2 1} {
     set a [lindex $nodes $bit]
     set b [lindex $nodes [expr {$bit + 1}]]
     set x [mos mt$bit sg13_hv_nmos $wn 0.6 $nfn $x c$bit $b $a]
-    set x [mos mtp$bit sg13_hv_pmos 8.75 0.5 $nfp $x c${bit}b $b $a]
+    set x [mos mtp$bit sg13_hv_pmos 7 0.5 $nfp $x c${bit}b $b $a]
 }
 
 # level shifters

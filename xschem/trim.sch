@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {complementary bypass switches; the PMOS sits in its own n-well with its body on the follower side; the NMOS on the substrate is half its first size, since its channel and junction charge bend the gain with the level more than its resistance does, and it still misses the reset rejection at code 25 at slow; both scale with their segment so the binary weights hold} 0 -500 0 0 0.2 0.2 {}
+T {complementary bypass switches, the PMOS in its own n-well with its body on the follower side and the NMOS on the substrate; the PMOS conducts less as the string level falls and the NMOS more, and at 0.8 of the NMOS-to-PMOS width ratio first drawn their sum holds nearly flat from 0.85 to 1.5 V, so the gain does not bend with the reset level; both scale with their segment so the binary weights hold} 0 -500 0 0 0.2 0.2 {}
 T {bit 0 to bit 4 from left to right; the NMOS bodies are on the substrate so the core needs no isolated well} 0 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=0.6u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p1 lab=in}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p2 lab=c0}
 C {devices/lab_pin.sym} 20 30 0 1 {name=p3 lab=t1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p4 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MP0 l=0.5u w=140u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MP0 l=0.5u w=112u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=p8 lab=in}
 C {devices/lab_pin.sym} -20 300 0 0 {name=p9 lab=c0b}
 C {devices/lab_pin.sym} 20 330 0 1 {name=p10 lab=t1}
@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=p14 lab=t1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=p15 lab=c1}
 C {devices/lab_pin.sym} 420 30 0 1 {name=p16 lab=t2}
 C {devices/lab_pin.sym} 420 0 0 1 {name=p17 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MP1 l=0.5u w=70u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MP1 l=0.5u w=56u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=p21 lab=t1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=p22 lab=c1b}
 C {devices/lab_pin.sym} 420 330 0 1 {name=p23 lab=t2}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=p27 lab=t2}
 C {devices/lab_pin.sym} 780 0 0 0 {name=p28 lab=c2}
 C {devices/lab_pin.sym} 820 30 0 1 {name=p29 lab=t3}
 C {devices/lab_pin.sym} 820 0 0 1 {name=p30 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=MP2 l=0.5u w=35u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=MP2 l=0.5u w=28u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=p34 lab=t2}
 C {devices/lab_pin.sym} 780 300 0 0 {name=p35 lab=c2b}
 C {devices/lab_pin.sym} 820 330 0 1 {name=p36 lab=t3}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=p40 lab=t3}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=p41 lab=c3}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=p42 lab=t4}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=p43 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=MP3 l=0.5u w=17.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=MP3 l=0.5u w=14u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=p47 lab=t3}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=p48 lab=c3b}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=p49 lab=t4}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=p53 lab=t4}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=p54 lab=c4}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=p55 lab=t5}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=p56 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 300 0 0 {name=MP4 l=0.5u w=8.75u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 300 0 0 {name=MP4 l=0.5u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=p60 lab=t4}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=p61 lab=c4b}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=p62 lab=t5}
