@@ -15,7 +15,7 @@ unexport TEMP
 
 -include layout/layout.mk
 
-.PHONY: all netlists rtl typ cal inl noise buffer comp model test signoff clean crossings
+.PHONY: all netlists rtl typ cal inl noise buffer comp logic model test signoff clean crossings
 
 all: netlists rtl build/overstress/probes.sp build/core/core.spice build/core/channel_core.spice layout
 
@@ -75,6 +75,9 @@ inl buffer comp: all
 
 noise: all
 	$(SIM) noise --corner $(NOISE_CORNER)
+
+logic:
+	$(SIM) logic
 
 model:
 	$(PYTHON) -m pytest -q tests/test_window.py
