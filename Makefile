@@ -15,7 +15,7 @@ unexport TEMP
 
 -include layout/layout.mk
 
-.PHONY: all netlists rtl typ cal inl noise buffer comp model test signoff clean crossings
+.PHONY: all netlists rtl typ cal inl noise buffer comp model flow test signoff clean crossings
 
 all: netlists rtl build/overstress/probes.sp build/core/core.spice build/core/channel_core.spice layout
 
@@ -78,6 +78,10 @@ noise: all
 
 model:
 	$(PYTHON) -m pytest -q tests/test_window.py
+
+# the search logic through the kit's stock OpenROAD flow, RTL to routed GDS
+flow:
+	$(SIM) flow -j 1
 
 test: all
 	$(PYTHON) -m pytest -q tests
