@@ -16,6 +16,7 @@ unexport TEMP
 -include layout/layout.mk
 
 .PHONY: all netlists rtl typ cal inl noise buffer comp logic model test signoff clean crossings
+.PHONY: all netlists rtl typ cal inl noise buffer comp model flow test signoff clean crossings
 
 all: netlists rtl build/overstress/probes.sp build/core/core.spice build/core/channel_core.spice layout
 
@@ -81,6 +82,10 @@ logic:
 
 model:
 	$(PYTHON) -m pytest -q tests/test_window.py
+
+# the search logic through the kit's stock OpenROAD flow, RTL to routed GDS
+flow:
+	$(SIM) flow -j 1
 
 test: all
 	$(PYTHON) -m pytest -q tests
