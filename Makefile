@@ -15,8 +15,7 @@ unexport TEMP
 
 -include layout/layout.mk
 
-.PHONY: all netlists rtl typ cal inl noise buffer comp logic model test signoff clean crossings
-.PHONY: all netlists rtl typ cal inl noise buffer comp model flow test signoff clean crossings
+.PHONY: all netlists rtl typ cal inl noise buffer comp logic model flow test signoff clean crossings
 
 all: netlists rtl build/overstress/probes.sp build/core/core.spice build/core/channel_core.spice layout
 
