@@ -14,6 +14,7 @@ rpix pix_s pix 5k
 cpix pix 0 0.5p
 
 .include $ROOT/benches/include/static_inputs.sp
+.include $ROOT/benches/include/code25.sp
 
 xdut pix out fr fi cl shr sh strobe az vcl vcal iref code4 code3 code2 code1 code0 test en cmp vdda vddd 0 urbcds
 cadc out 0 2p

@@ -154,8 +154,11 @@ form.
        directions with the level, and that an isolated p-well makes it worse. With the NMOS at half
        size and the PMOS at 0.8 of its first width, the chain at code 25 read 0.26 mV at slow,
        0.24 mV at slow_cold, 0.18 mV at typ and 0.19 mV at fast, on the extracted core in single
-       signoff sim runs.
-     - chain bench, row reset_rejection at every corner at code 25
+       signoff sim runs. The crossing of ss, wcs passives, 3.6 V and −20 °C then read 0.66 mV, because
+       the NMOS gate drive follows vdda and the follower's cascode sat in triode at the low signal
+       level. With the vbnc diode at 8 um and both bypass devices twice as wide (PMOS 3.9 times its
+       NMOS) the chain read 0.43 mV there and 0.10 to 0.18 mV at the four corners.
+     - chain bench, row reset_rejection at every corner at code 25, and the crossings run
    * - D2
      - The SFP's 420 ns source-bias filter is still settling during the first bit decisions after a
        real power-up.

@@ -196,11 +196,11 @@ set x [mos mn1 sg13_hv_nmos 1 0.6 1 $x fi fib vssa]
 
 # trim bypass pairs, the pmos well on the follower side
 set nodes {in t1 t2 t3 t4 t5}
-foreach bit {0 1 2 3 4} nfn {4 2 1 1 1} wn {8 8 8 4 2} nfp {16 8 4 2 1} {
+foreach bit {0 1 2 3 4} nfn {8 4 2 1 1} wn {8 8 8 8 4} nfp {32 16 8 4 2} {
     set a [lindex $nodes $bit]
     set b [lindex $nodes [expr {$bit + 1}]]
     set x [mos mt$bit sg13_hv_nmos $wn 0.6 $nfn $x c$bit $b $a]
-    set x [mos mtp$bit sg13_hv_pmos 7 0.5 $nfp $x c${bit}b $b $a]
+    set x [mos mtp$bit sg13_hv_pmos 7.875 0.5 $nfp $x c${bit}b $b $a]
 }
 
 # level shifters
@@ -278,7 +278,7 @@ onto vssa $xcf
 
 # rppd string: 59 units and two dummies in one row, every binary group common-centroid
 # about bit 0's unit in the centre, the groups interleaved along the row
-set xs0 58.2
+set xs0 59.5
 set unit 2.6
 set length 3.8
 set half [expr {$length / 2 + 0.28}]

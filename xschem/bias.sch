@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 420 -130 0 1 {name=p13 lab=vdda}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=p14 lab=vbp}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=p15 lab=vbnc}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=p16 lab=vdda}
-T {long diode near 30 times the sink's density, so vbnc sits near vth + 2.4 vov; 3.7 um rather than 4 um keeps vbnc within 4 mV of the 1 um/10 uA diode at every corner, because the narrow device has the higher threshold} 400 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=MB5 l=6u w=3.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long diode at 14 times the sink's density, so vbnc sits 1.31 to 1.49 V and the sink's cascode stays saturated down to the 0.82 V of a full signal 50 mV under the reset level; at 3.7 um it sat near 1.9 V hot and put the cascode in triode} 400 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=MB5 l=6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=p17 lab=vbnc}
 C {devices/lab_pin.sym} 380 100 0 0 {name=p18 lab=vbnc}
 C {devices/lab_pin.sym} 420 130 0 1 {name=p19 lab=vssa}

@@ -15,13 +15,3 @@ ccal vcal 0 1n
 .ic v(xdut.hold)=1.4 v(xdut.xcomp.xp)=1.4 v(xdut.xcomp.xn)=1.4
 
 .include $ROOT/benches/include/clocks.sp
-
-* code 25, near the slow corners' calibrated code, where the bypass switches carry the most of the string; comparator off
-vc4 c4_s 0 {vddd}
-rc4 c4_s code4 200
-vc3 code3 0 {vddd}
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 {vddd}
-vtest test 0 0
-ven en 0 0

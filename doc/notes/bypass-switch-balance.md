@@ -29,3 +29,5 @@ An NMOS body tied to its follower-side node, as an isolated p-well would give, r
 
 ## Fix
 The PMOS bypass widths go to 0.8 of their first values (112, 56, 28, 14 and 7 um, 7 um fingers), with the NMOS kept at half size. The balance point was at 0.83 of the first PMOS width at slow and 0.85 at slow_cold on the schematic, and the extracted core's added slope moves it a little lower, so 0.8 leaves the row at about half its limit at every corner. The chain and linearity benches stay at code 25.
+
+At the crossing of ss, wcs passives, 3.6 V and −20 °C these sizes missed the row, and the switches were doubled with the PMOS at 0.9 of its first width relative to the NMOS; the note on the follower sink headroom at 3.6 V cold has the runs.
