@@ -15,7 +15,7 @@ unexport TEMP
 
 -include layout/layout.mk
 
-.PHONY: all netlists rtl typ cal inl noise buffer comp model test signoff clean crossings
+.PHONY: all netlists rtl typ cal inl noise buffer comp model lambda-sweep test signoff clean crossings
 
 all: netlists rtl build/overstress/probes.sp build/core/core.spice build/core/channel_core.spice layout
 
@@ -77,7 +77,15 @@ noise: all
 	$(SIM) noise --corner $(NOISE_CORNER)
 
 model:
-	$(PYTHON) -m pytest -q tests/test_window.py
+	$(PYTHON) -m pytest -q tests/test_window.py tests/test_model.py
+
+# the model bench at the slow corner, then the model's noise against lambda and pixel rate on its parameters;
+# the sweep is ungated, so a missed model_gain row is reported and the sweep still reads the parameter file
+lambda-sweep: all
+	rm -rf build/lambda_sweep
+	$(SIM) model --corner slow -j 1 --out build/lambda_sweep/run || echo "lambda-sweep: the model bench missed a row or failed; see build/lambda_sweep/run"
+	$(PYTHON) -m model.sweep --parameters build/lambda_sweep/run/spec/model/slow/parameters.json \
+	  --json build/lambda_sweep/sweep.json --doc doc/lambda_sweep.md --command "make lambda-sweep"
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import window
+from model import channel, window
 
 ROOT = Path(__file__).resolve().parent.parent
 PHASE = 70e-9
@@ -156,24 +156,27 @@ def capacitor_test(plates):
     return "\n".join(lines), "\n".join(prints)
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, label="noise"):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           env=dict(os.environ, OPENBLAS_NUM_THREADS="1"))
     (folder / f"{name}.log").write_text(done.stdout)
     if done.returncode or re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed", done.stdout):
-        raise SystemExit(f"noise: ngspice failed on {name}; see {folder / (name + '.log')}")
+        raise SystemExit(f"{label}: ngspice failed on {name}; see {folder / (name + '.log')}")
     return done.stdout
 
 
-def value(text, name):
+def value(text, name, label="noise"):
     match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
     if not match:
-        raise SystemExit(f"noise: ngspice printed no {name}")
-    number = float(match[1])
+        raise SystemExit(f"{label}: ngspice printed no {name}")
+    try:
+        number = float(match[1])
+    except ValueError:
+        number = math.nan
     if not math.isfinite(number):
-        raise SystemExit(f"noise: {name} is {match[1]}")
+        raise SystemExit(f"{label}: {name} is {match[1]}")
     return number
 
 
@@ -206,7 +209,6 @@ def follower_cds(folder, clamp_share):
 
 def estimate(folder, temp):
     """The noise terms in uV rms, input-referred, from the spectra and values that the decks left in folder."""
-    kt = window.BOLTZMANN * window.kelvin(temp)
     frequency, (sfn, sfn_in) = spectrum(folder / "sfn.txt", 2)
     gain_sfn = math.sqrt(sfn[0] / sfn_in[0])
     log = (folder / "noise.log").read_text()
@@ -214,18 +216,15 @@ def estimate(folder, temp):
     ratio = value((folder / "window.log").read_text(), "ratio")
     if not 0 < ratio < 10:
         raise SystemExit(f"noise: the filter's ratio T1/tau came out as {ratio:.3f}, which no window gives")
-    filtered = 1 - math.exp(-ratio)
-    tau = PHASE / ratio
-
-    to_filter = gain_sfn * filtered
+    to_filter = gain_sfn * (1 - math.exp(-ratio))
     ctotal = ccl + csh + CLAMP_PARASITIC
     clamp_share = ccl / ctotal
     terms = {
-        "filter": 2 * kt / cf / to_filter ** 2,
-        "sfn": window.windowed_variance(frequency, sfn, tau, PHASE, SPACING) / to_filter ** 2,
+        "filter": channel.filter_variance(temp, cf) / to_filter ** 2,
+        "sfn": channel.window_variance(frequency, sfn, ratio, PHASE, SPACING) / gain_sfn ** 2,
         "sfp": follower_cds(folder, clamp_share) / CALIBRATED_GAIN ** 2,
-        "clamp": kt / ctotal / CALIBRATED_GAIN ** 2,
-        "hold": kt * (ccl + CLAMP_PARASITIC) / (csh * ctotal) / CALIBRATED_GAIN ** 2,
+        "clamp": channel.clamp_variance(temp, ccl, csh, CLAMP_PARASITIC) / CALIBRATED_GAIN ** 2,
+        "hold": channel.hold_variance(temp, ccl, csh, CLAMP_PARASITIC) / CALIBRATED_GAIN ** 2,
         "buffer": window.integrated(spectrum(folder / "buf.txt")[0], spectrum(folder / "buf.txt")[1][0]) / CALIBRATED_GAIN ** 2,
     }
     figures = {f"noise_{name}_uv": math.sqrt(variance) * 1e6 for name, variance in terms.items()}
