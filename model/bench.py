@@ -126,7 +126,8 @@ def filter_terms(first, second, third, held, ratio, level):
     return start / level, held / charged - 1
 
 
-# static: follower and buffer gains, output resistances, noise and the sampling capacitors
+# static: the input follower's and the buffer's gains, output resistances, noise and the sampling capacitors;
+# the pixel's source resistance is kept noiseless, since it is not the channel's
 
 STATIC = """static deck of the urbcds model
 .include {header}
@@ -135,15 +136,15 @@ STATIC = """static deck of the urbcds model
 iref vdda iref 20u
 xbias iref vbnc vbp ibuf icomp vdda 0 bias
 vpd pd_s 0 {dark}
-rpd pd_s pd 5k
+rpd pd_s pd 5k noisy=0
 cpd pd 0 0.5p
 xsfnd pd sfn_d iref vbnc vdda 0 sfn
 vps ps_s 0 {signal}
-rps ps_s ps 5k
+rps ps_s ps 5k noisy=0
 cps ps 0 0.5p
 xsfns ps sfn_s iref vbnc vdda 0 sfn
 vpz pz_s 0 {dark}
-rpz pz_s pz 5k
+rpz pz_s pz 5k noisy=0
 cpz pz 0 0.5p
 xsfnz pz sfn_z iref vbnc vdda 0 sfn
 isfnz 0 sfn_z dc 0 ac 1
