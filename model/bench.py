@@ -127,7 +127,8 @@ def filter_terms(first, second, third, held, ratio, level):
 
 
 # static: the input follower's and the buffer's gains, output resistances, noise and the sampling capacitors;
-# the pixel's source resistance is kept noiseless, since it is not the channel's
+# the pixel's source resistance is kept noiseless, since it is not the channel's, and the PMOS follower's
+# spectra into each sample's load are written for the noise bench's own sum of the two samples
 
 STATIC = """static deck of the urbcds model
 .include {header}
@@ -170,6 +171,7 @@ rholdn holdn vcl 1g noisy=0
 {captest}
 .control
 set wr_singlescale
+set wr_vecnames
 option numdgt=8
 op
 print v(sfn_d) v(sfn_s) v(out_d) v(out_s) v(hold_in_d) v(hold_in_s)
@@ -187,13 +189,13 @@ noise v(out_d) vhold_d dec 20 1k 10g
 let buffer_variance = onoise_total^2
 print buffer_variance
 alter vfn acmag=1
-noise v(holdn) vfn dec 20 1k 10g
-let sfp_signal_variance = onoise_total^2
-print sfp_signal_variance
+noise v(holdn) vfn dec 40 1k 10g
+setplot previous
+wrdata sig.txt onoise_spectrum
 alter vcln dc={vdd}
-noise v(cln_in, cln_out) vfn dec 20 1k 10g
-let sfp_reference_variance = onoise_total^2
-print sfp_reference_variance
+noise v(cln_in, cln_out) vfn dec 40 1k 10g
+setplot previous
+wrdata ref.txt onoise_spectrum
 .endc
 .end
 """
@@ -339,8 +341,6 @@ def measure(folder, header, netlist, corner, temp, vdd):
         "ccl_f": printed(text, "ccl_farad"),
         "csh_f": printed(text, "csh_farad"),
         "sfn_density_v2hz": printed(text, "sfn_density"),
-        "sfp_signal_variance_v2": printed(text, "sfp_signal_variance"),
-        "sfp_reference_variance_v2": printed(text, "sfp_reference_variance"),
         "buffer_variance_v2": printed(text, "buffer_variance"),
         "codes": FILTER_CODES,
     }
@@ -363,6 +363,7 @@ def measure(folder, header, netlist, corner, temp, vdd):
     values["k_cl"] = closed / (number["cl_in_d"] - number["cl_in_s"])
     values["hold_injection"] = (number["opened_d"] - number["opened_s"]) / closed - 1
     values["cp_f"] = values["ccl_f"] / values["k_cl"] - values["ccl_f"] - values["csh_f"]
+    values["sfp_variance_v2"] = noise.follower_cds(folder, values["k_cl"])
     early, late = number["final_s"] - number["early_s"], number["final_s"] - number["late_s"]
     if not early / late > 1:
         raise SystemExit(f"{LABEL}: the buffer's step does not settle between 126 and 130 ns ({early:.4g} V, {late:.4g} V)")

@@ -167,7 +167,8 @@ def input_noise(values, lam, phase, spacing, code):
     """Input-referred noise terms (V^2) at ratio lam and phase T1, with the pedestal and injection of code.
 
     The input follower's noise is white at the parameter file's density. The PMOS follower's two samples
-    are taken as uncorrelated, and the buffer's noise is its own into the ADC load.
+    come as one variance at the hold node, summed as the noise bench sums them, and the buffer's noise is
+    its own into the ADC load.
     """
     state = filter_state(code, values)
     pedestal = float(np.mean([state[level][2] for level in LEVELS]))
@@ -177,11 +178,10 @@ def input_noise(values, lam, phase, spacing, code):
     to_output = to_hold * values["a_buf"]
     temp_c, cf, ccl, csh, cp = (values[key] for key in ("temp_c", "cf_f", "ccl_f", "csh_f", "cp_f"))
     white = (np.array([1e3, 1e11]), np.full(2, values["sfn_density_v2hz"]))
-    follower = values["sfp_signal_variance_v2"] + values["k_cl"] ** 2 * values["sfp_reference_variance_v2"]
     return {
         "filter": filter_variance(temp_c, cf) / to_filter ** 2,
         "sfn": window_variance(*white, lam, phase, spacing) * ((1 - math.exp(-lam)) / to_filter) ** 2,
-        "sfp": follower / to_hold ** 2,
+        "sfp": values["sfp_variance_v2"] / to_hold ** 2,
         "clamp": clamp_variance(temp_c, ccl, csh, cp) / to_hold ** 2,
         "hold": hold_variance(temp_c, ccl, csh, cp) / to_hold ** 2,
         "buffer": values["buffer_variance_v2"] / to_output ** 2,

@@ -27,8 +27,7 @@ SCALARS = {
     "csh_f": (0.0, 1e-9, False),
     "cp_f": (0.0, 1e-9, True),
     "sfn_density_v2hz": (0.0, 1e-9, True),
-    "sfp_signal_variance_v2": (0.0, 1e-3, True),
-    "sfp_reference_variance_v2": (0.0, 1e-3, True),
+    "sfp_variance_v2": (0.0, 1e-3, True),
     "buffer_variance_v2": (0.0, 1e-3, True),
 }
 

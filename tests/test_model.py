@@ -24,7 +24,7 @@ def block_values(**changes):
         "a_sfn": 0.98, "r_sfn_ohm": 960.0, "a_sfp": 0.99, "r_sfp_ohm": 500.0,
         "k_cl": 0.70, "hold_injection": 0.0, "a_buf": 1.0, "tau_buf_s": 5e-9,
         "cf_f": 2e-12, "ccl_f": 5.5e-12, "csh_f": 2.5e-12, "cp_f": 0.15e-12,
-        "feedthrough": 0.0, "sfn_density_v2hz": 1e-16, "sfp_signal_variance_v2": 0.0, "sfp_reference_variance_v2": 0.0, "buffer_variance_v2": 0.0,
+        "feedthrough": 0.0, "sfn_density_v2hz": 1e-16, "sfp_variance_v2": 0.0, "buffer_variance_v2": 0.0,
         "codes": CODES,
     }
     for level in ("dark", "signal"):
