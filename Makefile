@@ -89,6 +89,22 @@ lambda-sweep: all
 	$(SIM) model --corner slow -j 1 --out build/lambda_sweep/run || echo "lambda-sweep: the model bench missed a row or failed; see build/lambda_sweep/run"
 	$(PYTHON) -m model.sweep --parameters build/lambda_sweep/run/spec/model/slow/parameters.json \
 	  --json build/lambda_sweep/sweep.json --doc doc/lambda_sweep.md --command "make lambda-sweep"
+	$(PYTHON) scripts/plots.py lambda-sweep build/lambda_sweep/sweep.json doc/lambda_sweep.png
+
+# the datasheet's figures: the waveform bench at typical and the model bench at each corner, run in parallel;
+# a missed row still leaves its figures, and a run that left none stops the plot
+PLOT_CORNERS := typ slow fast slow_cold
+plots: all
+	rm -rf build/plots
+	mkdir -p build/plots
+	signoff sim signoff/plots.toml waveform --corner typ --samples 0 -j 1 --out build/plots/waveform > build/plots/waveform.log 2>&1 &
+	for corner in $(PLOT_CORNERS); do
+	  signoff sim signoff/urbcds.toml model --corner $$corner --samples 0 -j 1 --out build/plots/model.$$corner > build/plots/model.$$corner.log 2>&1 &
+	done
+	wait
+	$(PYTHON) scripts/plots.py waveform build/plots/waveform doc/waveform.png
+	$(PYTHON) scripts/plots.py gain-code doc/gain_code.png $(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/model.$(corner)/spec/model/$(corner))
+	$(PYTHON) scripts/plots.py layout build/layout/core.gds doc/layout.png
 
 # the search logic through the kit's stock OpenROAD flow, RTL to routed GDS
 flow:

@@ -278,7 +278,7 @@ def chain_deck(header, netlist, code):
     The deck's own cell includes, parameters, overstress probes and later measures are left out.
     """
     deck = (ROOT / "benches/chain.sp").read_text()
-    inputs = (ROOT / "benches/include/static_inputs.sp").read_text()
+    inputs = (ROOT / "benches/include/code25.sp").read_text()
     measures = (ROOT / "benches/include/chain_meas.sp").read_text()
 
     def code_level(match):
@@ -286,7 +286,7 @@ def chain_deck(header, netlist, code):
 
     inputs, count = re.subn(r"(?m)^(vc(\d) +\S+ +0 +)(?:\{vddd\}|0)\s*$", code_level, inputs)
     if count != 5:
-        raise SystemExit(f"{LABEL}: the chain's static inputs set {count} code bits, not 5")
+        raise SystemExit(f"{LABEL}: the chain's code sources set {count} code bits, not 5")
     kept = [line for line in measures.splitlines() if re.match(r"\.meas tran (out_dark_a|out_sig|gain_untrimmed) ", line)]
     if len(kept) != 3:
         raise SystemExit(f"{LABEL}: the chain's measures have no complete gain")
@@ -297,8 +297,11 @@ def chain_deck(header, netlist, code):
     for line in body.splitlines():
         if "benches/include/channel.sp" in line or "overstress/probes.sp" in line or re.match(r"\.param +vdd=", line):
             continue
-        if "benches/include/static_inputs.sp" in line:
+        if "benches/include/code25.sp" in line:
             lines.append(inputs.replace("$ROOT", str(ROOT)))
+            continue
+        if "benches/include/static_inputs.sp" in line:
+            lines.append((ROOT / "benches/include/static_inputs.sp").read_text().replace("$ROOT", str(ROOT)))
             continue
         if "benches/include/chain_meas.sp" in line:
             lines.extend(kept)

@@ -170,10 +170,11 @@ def input_noise(values, lam, phase, spacing, code):
     come as one variance at the hold node, summed as the noise bench sums them, and the buffer's noise is
     its own into the ADC load.
     """
+    # noise is a small step about the levels, so it sees the filter's incremental gain between them, as the
+    # test step does; the pedestal and injection are fractions of the level and change with it
     state = filter_state(code, values)
-    pedestal = float(np.mean([state[level][2] for level in LEVELS]))
-    injection = float(np.mean([state[level][3] for level in LEVELS]))
-    to_filter = values["a_sfn"] * (1 - (1 - pedestal) * math.exp(-lam)) * (1 + injection)
+    dark, signal = (held(state[level][0], lam, *state[level][2:]) for level in LEVELS)
+    to_filter = values["a_sfn"] * (dark - signal) / (state["dark"][0] - state["signal"][0])
     to_hold = to_filter * values["a_sfp"] * values["k_cl"] * (1 + values["hold_injection"])
     to_output = to_hold * values["a_buf"]
     temp_c, cf, ccl, csh, cp = (values[key] for key in ("temp_c", "cf_f", "ccl_f", "csh_f", "cp_f"))
