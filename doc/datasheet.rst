@@ -1,0 +1,460 @@
+urbcds column CDS readout channel
+=================================
+
+urbcds reads one column of an image sensor on IHP SG13G2 at 5 MS/s. Each pixel is read by correlated double sampling through a reset RC lowpass, the improved CDS of Wey and Guggenbühl ("Low-noise charge detection in CCD image sensors", sections 4 and 5): the filter capacitor is emptied before the reference phase and again before the signal phase, so both phases start from the same state. Frozen reset noise and smear from the previous pixel cancel, and the filter runs at a phase-to-time-constant ratio (lambda = T1/tau) near 1.3 instead of 5. The channel's gain of 0.5 V/V is set at start-up by a 5-bit successive-approximation search that trims the filter resistor, so the gain holds within 2% at every corner.
+
+The analog blocks use the kit's 3.3 V sg13_hv transistors, rppd and rhigh resistors and cap_cmim capacitors, and run on vdda (3.0 to 3.6 V). The search logic and the trim code run on vddd (1.08 to 1.32 V). Clocks and the two references are supplied by the array.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+   pix ──> sfn ──> core: lpf (rppd string, 5-bit trim, window fi, Cf 2.0 pF, reset fr)
+                     │
+                     └──> sfp ──> core: clamp (Ccl 5.5 pF to vcl, cl)
+                                    │
+                                    └──> sh (hold reset shr, hold sh, Csh 2.5 pF) ──> fcbuf ──> out (2 pF ADC)
+                                                                                      │
+   code[4:0] <── cal_sar (1.2 V logic) <── comp (preamplified StrongARM, strobe, az) <─┘
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - function
+     - bias
+   * - sfn
+     - NMOS source follower in an isolated p-well, cascoded sink
+     - 150 uA
+   * - core
+     - reset RC lowpass with its rppd trim string, window and reset switches, the five level shifters of the trim code, and the clamp; drawn in Magic
+     -
+   * - sfp
+     - PMOS source follower in its own n-well, filtered source bias
+     - 300 uA
+   * - sh
+     - hold reset to vcl and hold switch onto Csh
+     -
+   * - fcbuf
+     - folded-cascode unity-gain buffer into the ADC's 2 pF
+     -
+   * - comp
+     - preamplified StrongARM comparator with input auto-zero, powered only during calibration
+     -
+   * - cal_sar
+     - successive-approximation search of the trim code (SystemVerilog)
+     -
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - domain
+     - description
+   * - pix
+     - in
+     - vdda
+     - pixel column; reset level 2.4 V, signal down to 1.8 V (0.6 V full scale)
+   * - out
+     - out
+     - vdda
+     - held output to the ADC, dark level near vcl, falling with signal
+   * - fr
+     - in
+     - vdda
+     - filter reset, high empties Cf
+   * - fi
+     - in
+     - vdda
+     - filter window, high connects the string to Cf
+   * - cl
+     - in
+     - vdda
+     - clamp, high ties the clamp node to vcl during the reference phase
+   * - shr
+     - in
+     - vdda
+     - hold reset, high ties the hold node to vcl
+   * - sh
+     - in
+     - vdda
+     - hold, high samples the clamp node onto Csh
+   * - strobe, az
+     - in
+     - vdda
+     - comparator strobe and auto-zero, used only during calibration
+   * - vcl
+     - in
+     - vdda
+     - clamp reference, 1.4 V, shared by the array and decoupled off the column
+   * - vcal
+     - in
+     - vdda
+     - calibration reference, vcl − 0.3 V
+   * - iref
+     - in
+     - vdda
+     - bias current, 20 uA sourced into the pin
+   * - code4 to code0
+     - in
+     - vddd
+     - trim code from cal_sar
+   * - test, en
+     - in
+     - vddd
+     - test pixel and comparator enable from cal_sar
+   * - cmp
+     - out
+     - vddd
+     - comparator decision to cal_sar
+   * - vdda, vddd, vssa
+     - supply
+     -
+     - 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, ground
+
+Timing
+------
+
+A pixel takes 200 ns and has two phases of 100 ns, the reference phase first. Edges are 0.5 ns through 200 Ohm in the testbenches. The logic's clock is the pixel clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - high in each phase or pixel
+     - purpose
+   * - fr
+     - 0 to 7.5 ns of each phase
+     - empties Cf
+   * - fi
+     - 0 to 77.5 ns of each phase
+     - window: the filter charges Cf for T1 = 70 ns after fr falls
+   * - cl
+     - 0 to 97.5 ns of the pixel
+     - clamps the reference phase's level to vcl
+   * - shr
+     - 60 to 70 ns of the pixel
+     - resets the hold node before sh closes
+   * - sh
+     - 72 to 197.5 ns of the pixel
+     - tracks the clamp node and holds the signal phase's result for the next pixel
+   * - strobe
+     - 56 to 59.5 ns of the pixel
+     - comparator decision on the held result
+   * - az
+     - 5 to 49.5 ns of the pixel
+     - comparator auto-zero on a dark pixel
+
+.. image:: waveform.png
+   :alt: clocks, pixel, filter node and output over a dark and a 0.6 V pixel
+
+The output of pixel n is held on out during pixel n + 1 and is sampled by the ADC at 56 ns into that pixel. The figure comes from the waveform bench at typical, code 16, on the extracted core, and the plots of this page are drawn by scripts/plots.py (make plots, run at commit 2e477e0).
+
+Electrical characteristics
+--------------------------
+
+All figures come from the CI run (.ci/run) on a clean clone of commit 53bd592, except the string span, which comes from the core's own configuration in the same run. Typical is the typical corner, and worst is the worst over typ, slow, fast and slow_cold where the row is judged at every corner. The corners are typ (tt, typical passives, 3.3 V, 27 °C), slow (ss, wcs passives, 3.0 V, 85 °C), fast (ff, bcs passives, 3.6 V, −20 °C) and slow_cold (ss, wcs passives, 3.0 V, −20 °C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - typical
+     - worst
+     - where
+     - from
+   * - gain after calibration, typical
+     - 0.49 to 0.51 V/V
+     - 0.5040
+     - 0.5040
+     - typ
+     - extracted core
+   * - gain after calibration, every corner
+     - 0.49 to 0.51 V/V
+     - 0.5040
+     - 0.5007 to 0.5067
+     - slow (0.5067)
+     - extracted core
+   * - gain after calibration, 8 mismatch seeds at typ and slow
+     - 0.49 to 0.51 V/V
+     -
+     - 0.5026 to 0.5059
+     - slow, seed 8
+     - extracted core
+   * - calibration time
+     - at most 64 pixel clocks
+     - 16
+     - 16
+     - every corner
+     - extracted core and logic
+   * - output change for a 50 mV reset shift, input-referred
+     - at most 0.5 mV
+     - 0.102 mV
+     - 0.182 mV
+     - fast
+     - extracted core
+   * - dark pixel after a 0.6 V pixel, input-referred
+     - at most 0.6 mV (stretch 0.12 mV)
+     - 0.0026 mV
+     - 0.112 mV
+     - slow
+     - extracted core
+   * - integral nonlinearity, 0 to 0.6 V, endpoint
+     - at most 1 % of 0.6 V
+     -
+     - 0.032 %
+     - slow
+     - extracted core
+   * - input-referred noise at 5 MS/s, estimate from .noise
+     - at most 300 uV rms (stretch 200)
+     -
+     - 214 uV rms
+     - slow, 3.0 V, 85 °C
+     - model on block spectra, extracted core
+   * - analog power, comparator idle
+     - at most 3.5 mW
+     - 2.70 mW
+     - 3.02 mW
+     - fast (not a limit)
+     - extracted core
+   * - comparator offset, 3 sigma of 30 seeds
+     - at most 3.0 mV
+     - 2.14 mV
+     - 2.14 mV
+     - typ
+     - schematic
+   * - buffer phase margin into 2 pF
+     - at least 60 deg
+     - 73.0 deg
+     - 71.6 deg
+     - fast
+     - schematic
+   * - model against transistors on gain, same corner and code
+     - at most 1 %
+     - 0.058 %
+     - 0.104 %
+     - slow
+     - model against extracted core
+   * - lambda at the calibrated code (own row)
+     - 1.2 to 1.4
+     - 1.269
+     - 1.263 to 1.275
+     - fast (1.263)
+     - extracted core
+   * - final code (own row)
+     - 3 to 28
+     - 16
+     - 5 to 25
+     - fast (5)
+     - extracted core
+   * - string span, lambda at codes 0 and 31
+     - at most 1.0, at least 1.7
+     - 0.955, 1.881
+     -
+     - typ
+     - extracted core alone
+   * - search logic bench failures, unknowns after reset
+     - 0, 0
+     - 0, 0
+     -
+     - RTL
+     - logic in Icarus
+   * - routing violations, setup and hold slack, 5% derate
+     - 0, at least 0 ns
+     - 0, 24.08 ns, 0.156 ns
+     -
+     - slow and fast 1.2 V libraries
+     - stock OpenROAD flow
+
+Calibration
+-----------
+
+After reset the logic sets code 16 and enables the comparator. Each bit takes two pixels: a dark pixel, during which the comparator stores the dark output against vcl on its input capacitors (az), and a test pixel, for which the logic raises test and the bench's pixel makes the 0.6 V step. The comparator then sees the step against the 0.3 V reference step of vcal, so the channel's untrimmed offset drops out. Gain rises with code, and the search ends on the largest code whose step does not exceed the reference. Five bits take 11 pixels after 4 settling pixels, so done rises at pixel 16 of the 64 allowed. The code is kept until the next reset.
+
+.. image:: gain_code.png
+   :alt: gain against trim code at each corner
+
+.. list-table:: Calibration in the CI run, extracted core
+   :header-rows: 1
+
+   * - corner
+     - gain before trim
+     - code
+     - gain after trim
+     - lambda
+     - clocks
+   * - typ
+     - 0.5062
+     - 16
+     - 0.5040
+     - 1.269
+     - 16
+   * - slow
+     - 0.4581
+     - 25
+     - 0.5067
+     - 1.275
+     - 16
+   * - fast
+     - 0.5546
+     - 5
+     - 0.5029
+     - 1.263
+     - 16
+   * - slow_cold
+     - 0.4641
+     - 23
+     - 0.5007
+     - 1.265
+     - 16
+
+The gain curves in the figure come from the behavioural model, whose parameters the model bench measures at each corner from short block decks (the followers' gains and output resistances, lambda per code, the clamp divider, the hold and window switches' injection and the buffer's gain and settling). The model's own search ends one or two codes below the transistors' search (14, 23, 4 and 22), because the comparator decides on the stored dark level and its own offset. At that code the bench runs the transistor chain with the extracted core, and the model's gain is within 0.037 % to 0.104 % of it. The untrimmed output offset is not trimmed and not binding. It is −9.4 to −20.2 mV at code 25 over the four corners.
+
+Noise
+-----
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so each phase is held in its static switch state and its spectrum taken with .noise. The model samples the filter input's noise through the reset-RC window of both phases, adds the followers' noise as stored on the clamp and hold capacitors, and adds each sampling capacitor's kT/C analytically. For white noise of one-sided density S at the filter input the window gives sigma² = S·lambda·(1 + e^−lambda)/(2·T1·(1 − e^−lambda)) over both phases. The estimate is made at the slow corner, 3.0 V and 85 °C, at the code that the noise bench's own search on the chain's gain finds there, and the bench prints that code and its lambda with the figure.
+
+.. image:: lambda_sweep.png
+   :alt: noise against lambda and pixel rate
+
+.. list-table:: Noise terms at slow, 3.0 V, 85 °C, code 22, lambda 1.195, input-referred (CI run)
+   :header-rows: 1
+
+   * - source
+     - uV rms
+   * - filter resistor and switches, 2kT/Cf over both phases
+     - 96.9
+   * - input follower through the reset-RC window
+     - 52.7
+   * - PMOS follower, both samples
+     - 99.2
+   * - clamp, kT/C
+     - 47.2
+   * - hold, kT/C
+     - 70.5
+   * - buffer into the ADC load
+     - 128.7
+   * - total
+     - 214.0
+
+The figure meets the 300 uV row and misses the 200 uV stretch row. The model's sweep at the same corner and its own code (23, lambda 1.244) gives 208 uV at 5 MS/s, 235 uV at lambda 1.0 and 195 uV at lambda 1.9, and grows from 207 to 213 uV over 1 to 10 MS/s, since only the input follower's windowed noise depends on the rate (make lambda-sweep at commit 2e477e0).
+
+Device voltages
+---------------
+
+The kit rates its hv devices at 3.3 V. At the fast corner the supply is 3.6 V, and every device that switches between the rails sees it. The chain bench records the largest gate and drain voltages of every transistor in the run.
+
+.. list-table:: Largest device voltages in the chain bench (CI run)
+   :header-rows: 1
+
+   * - corner
+     - vdda
+     - largest Vgs
+     - largest Vgd
+     - largest Vds
+   * - typ
+     - 3.3 V
+     - 3.37 V
+     - 3.37 V
+     - 3.37 V
+   * - fast
+     - 3.6 V
+     - 3.66 V
+     - 3.66 V
+     - 3.66 V
+   * - slow
+     - 3.0 V
+     - 3.08 V
+     - 3.11 V
+     - 3.11 V
+
+At 3.6 V the switch drivers, level shifters and switches that swing between the rails see the full supply plus the edge overshoot, 0.36 V above the kit's 3.3 V rating. The largest is in a driver of the lowpass switches (xdut.xcore.x163 in the extracted netlist). At ss, 3.6 V and −20 °C the largest gate-drain voltage was 3.86 V (crossings run). The specification's supply range reaches 3.6 V, so these devices run above their rating at the top of it, and no lifetime figure is claimed.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings of the supply, temperature and passive ranges that the four corners leave out. The crossings record (doc/crossings.md, generated by make crossings) holds the run and every figure.
+
+Every block kept working at every crossing, and every row was met there except the buffer's own noise budget at 3.0 V and 85 °C with bcs passives. The run was made with make crossings at commit d9470f1, the core extracted and the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code
+     - gain after trim
+     - lambda
+     - reset shift
+     - crosstalk
+     - INL
+     - buffer 2 gamma
+   * - ss, wcs, 3.6 V, −20 °C
+     - 22
+     - 0.4984
+     - 1.248
+     - 0.432 mV
+     - 0.036 mV
+     - 0.050 %
+     - 2.38
+   * - ff, bcs, 3.0 V, 85 °C
+     - 7
+     - 0.5056
+     - 1.271
+     - 0.203 mV
+     - 0.054 mV
+     - 0.060 %
+     - 2.80 (over 2.8)
+   * - ff, bcs, 3.6 V, 85 °C
+     - 6
+     - 0.5028
+     - 1.254
+     - 0.183 mV
+     - 0.058 mV
+     - 0.053 %
+     - 2.79
+   * - ss, bcs, 3.0 V, 85 °C
+     - 7
+     - 0.5028
+     - 1.263
+     - 0.201 mV
+     - 0.058 mV
+     - 0.048 %
+     - 2.86 (over 2.8)
+   * - ff, wcs, 3.6 V, −20 °C
+     - 22
+     - 0.5014
+     - 1.258
+     - 0.207 mV
+     - 0.021 mV
+     - 0.023 %
+     - 2.32
+
+Calibration took 16 pixel clocks at every crossing. The buffer's phase margin was 71.6 to 74.2 deg and its settling residual at most 4.0 uV. The first cut of the bypass switches missed the reset rejection at ss, wcs, 3.6 V and −20 °C (0.66 mV), which led to the present bias and switch sizes. The buffer's noise budget is a design target of this work and not a row of the specification, and the channel's noise row holds with margin. It stays listed as open.
+
+Layout
+------
+
+The core (lowpass, trim string, level shifters and clamp) is drawn in Magic Tcl. The rppd units form one interdigitated row with a dummy at each end and the binary groups placed common-centroid. Cf and Ccl are cap_cmim arrays, and the switches and shifters stand in a strip below. It passes the kit's DRC and LVS, and every row of the channel is simulated on its extracted netlist, capacitance only.
+
+.. image:: layout.png
+   :alt: the drawn core
+
+Not verified
+------------
+
+The following are not covered by any run of this work.
+
+- Noise in the time domain. ngspice's devices are silent in transient, so the noise figures are estimates from .noise of each phase, combined by the model.
+- Resistance of the drawn core's wiring. The core is extracted with capacitance only, and every other block is a schematic with estimated wire loads.
+- Mismatch beyond the gain (8 fixed seeds at typ and slow) and the comparator's offset (30 seeds at typ). The reset rejection, crosstalk and linearity rows ran without mismatch.
+- Supply and substrate noise, supply rejection, ESD, ageing and the layout of every block but the core.
+- The routed search logic's gate-level netlist. The logic is simulated as RTL through d_cosim, and its routed layout is judged by the flow's static timing only.
+- Retrimming after start-up. The code found at power-up is kept, so a temperature drift after calibration is not tracked.
+- The two-channel version for differential readout.

@@ -1,6 +1,6 @@
 # urbcds
 
-urbcds is the column readout channel of an image sensor on IHP SG13G2. It reads one pixel every 200 ns (5 MS/s) by correlated double sampling with a reset RC lowpass, the improved CDS of Wey and Guggenbühl ("Low-noise charge detection in CCD image sensors", sections 4 and 5). The lowpass capacitor is emptied before the reference phase and again before the signal phase, so both phases start from the same state, frozen reset noise and pixel-to-pixel smear cancel, and the filter runs at a phase-to-time-constant ratio near 1.3 after trim instead of 5 (1.26 to 1.33 at the calibrated codes in single calibration runs of this work). At start-up the channel trims its own filter resistor with a 5-bit successive-approximation search, so that its gain is 0.5 V/V within 2% at every corner.
+urbcds is the column readout channel of an image sensor on IHP SG13G2. It reads one pixel every 200 ns (5 MS/s) by correlated double sampling with a reset RC lowpass, the improved CDS of Wey and Guggenbühl ("Low-noise charge detection in CCD image sensors", sections 4 and 5). The lowpass capacitor is emptied before the reference phase and again before the signal phase, so both phases start from the same state, frozen reset noise and pixel-to-pixel smear cancel, and the filter runs at a phase-to-time-constant ratio near 1.3 after trim instead of 5 (1.263 to 1.275 at the calibrated codes in the CI run of this work). At start-up the channel trims its own filter resistor with a 5-bit successive-approximation search, so that its gain is 0.5 V/V within 2% at every corner.
 
 Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or a cap_cmim capacitor of the kit. The search logic runs on the 1.2 V supply.
 
@@ -17,7 +17,7 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
    |
   core    clamp  Ccl = 5.5 pF, switch to vcl
    |
-  sh      hold reset to vcl, hold switch, Csh = 1.8 pF
+  sh      hold reset to vcl, hold switch, Csh = 2.5 pF
    |
   fcbuf   folded-cascode unity-gain buffer, 1 pF own load  --> out (2 pF ADC load)
    |
@@ -26,54 +26,68 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of the commit "Review table and README follow the bypass-switch runs and the make targets", with an empty HOME (38.6 minutes on 8 cores). The core (lowpass, trim string, level shifters, clamp) was simulated from its extracted layout, capacitance only, and every other cell from its schematic with estimated wire loads. The logic ran through d_cosim. The chain and linearity benches run at code 25.
+Every figure below comes from one run of .ci/run on a clean clone of commit 53bd592, with an empty HOME (42.3 minutes on 8 cores). The core (lowpass, trim string, level shifters, clamp) was simulated from its extracted layout, capacitance only, and every other cell from its schematic with estimated wire loads. The logic ran through d_cosim. The chain and linearity benches run at code 25. doc/datasheet.rst holds the same table with the typical figures, the calibration, noise and device-voltage tables and the crossings.
 
 | row | limit | worst figure | where | from |
 |---|---|---|---|---|
-| function_typ: gain after calibration, typical | 0.49 to 0.51 V/V | 0.5022 V/V | typ | extracted core |
-| gain: gain after calibration, every corner | 0.49 to 0.51 V/V | 0.4964 to 0.5029 V/V | slow_cold (low) | extracted core |
-| gain_mismatch: 8 fixed-seed samples each at typ and slow | 0.49 to 0.51 V/V | 0.4995 to 0.5017 V/V | typ sample 3 (high) | extracted core |
+| function_typ: gain after calibration, typical | 0.49 to 0.51 V/V | 0.5040 V/V | typ | extracted core |
+| gain: gain after calibration, every corner | 0.49 to 0.51 V/V | 0.5007 to 0.5067 V/V | slow (high) | extracted core |
+| gain_mismatch: 8 fixed-seed samples each at typ and slow | 0.49 to 0.51 V/V | 0.5026 to 0.5059 V/V | slow sample 8 (high) | extracted core |
 | cal_clocks | at most 64 | 16 | every corner | extracted core and logic |
-| reset_rejection: 50 mV reset shift, input-referred | at most 0.5 mV | 0.599 mV, missed | slow_cold (0.22 mV at typ) | extracted core |
-| crosstalk: dark after a 0.6 V pixel | at most 0.6 mV | 0.126 mV | slow | extracted core |
-| crosstalk_stretch | at most 0.12 mV | 0.126 mV, missed | slow | extracted core |
-| inl: endpoint, 0 to 0.6 V | at most 1 % | 0.124 % | slow | extracted core |
+| reset_rejection: 50 mV reset shift, input-referred | at most 0.5 mV | 0.182 mV | fast (0.102 mV at typ) | extracted core |
+| crosstalk: dark after a 0.6 V pixel | at most 0.6 mV | 0.112 mV | slow | extracted core |
+| crosstalk_stretch | at most 0.12 mV | 0.112 mV | slow | extracted core |
+| inl: endpoint, 0 to 0.6 V | at most 1 % | 0.032 % | slow | extracted core |
 | noise: input-referred, 5 MS/s, estimate from .noise | at most 300 uV rms | 214 uV rms | slow | extracted core, estimate |
 | noise_stretch | at most 200 uV rms | 214 uV rms, missed | slow | extracted core, estimate |
-| power: analog, comparator idle | at most 3.5 mW | 2.71 mW | typ | extracted core |
+| power: analog, comparator idle | at most 3.5 mW | 2.70 mW | typ | extracted core |
 | comp_offset: 3 sigma of 30 samples | at most 3.0 mV | 2.14 mV | typ | schematic |
 | buffer_pm: phase margin into 2 pF | at least 60 deg | 71.6 deg | fast | schematic |
-| lambda_cal (own row): lambda at the calibrated code | 1.2 to 1.4 | 1.225 to 1.262 | slow (low) | extracted core |
+| model_gain: model against the transistor chain, same corner and code | at most 1 % | 0.104 % | slow (0.037 % at fast) | model against extracted core |
+| logic_bench, logic_reset: search bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | logic |
+| logic_route, logic_setup, logic_hold: stock OpenROAD flow, 5% derate | 0, at least 0 ns, at least 0 ns | 0, 24.08 ns, 0.156 ns | slow and fast 1.2 V libraries | routed logic |
+| lambda_cal (own row): lambda at the calibrated code | 1.2 to 1.4 | 1.263 to 1.275 | fast (low) | extracted core |
 | cal_code_inside (own row): final code | 3 to 28 | 5 to 25 | fast (5), slow (25) | extracted core |
 | buffer_gbw, buffer_startup, buffer_settle, buffer_noise_excess (own rows) | 25 MHz, 100 uV, 100 uV, 2.8 | 32.5 MHz, 50.4 uV, 7.4 uV, 2.64 | slow, slow_cold, slow, fast | schematic |
-| span_low, span_high (core alone) | at most 1.0, at least 1.7 | 0.956, 1.804 | typ | extracted core |
+| span_low, span_high (core alone) | at most 1.0, at least 1.7 | 0.955, 1.881 | typ | extracted core |
 
-The core's configuration ended SIGNOFF PASS, with zero DRC errors, an LVS match and the layout fault caught. The channel's configuration ended SIGNOFF OPEN, with its two planted circuit faults caught. Its open rows are reset_rejection and the model and logic rows not built yet, all in signoff/pending.
+Both configurations ended SIGNOFF PASS. The core's had zero DRC errors, an LVS match and its layout fault caught, and the channel's caught its two planted circuit faults and the planted logic fault. The stretch row noise_stretch is printed as missed and gates nothing.
+
+The crossings run (make crossings at commit d9470f1, doc/crossings.md) met every row at the five crossings except the buffer's own noise budget at 3.0 V and 85 °C with bcs passives (2.86 and 2.80 against 2.8), which stays listed in signoff/pending. The noise against lambda and pixel rate is recorded in doc/lambda_sweep.md by make lambda-sweep.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make typ` | the whole chain at typical at the power-up code 16: a reset level, then a 0.6 V signal, at 5 MS/s; prints gain (untrimmed), crosstalk, reset rejection, power and the untrimmed offset |
+| `make typ` | the whole chain at typical at code 25: a reset level, then a 0.6 V signal, at 5 MS/s; prints gain (untrimmed), crosstalk, reset rejection, power and the untrimmed offset |
 | `make cal CORNER=ss TEMP=-20` | powers the channel up from zero and runs the calibration search through d_cosim; prints the code, the gain before and after trim and the pixel clocks taken. CORNER takes a corner's name or its process (ss is the slow corner's process, passives and supply) |
 | `make inl`, `make buffer`, `make comp` | one bench at CORNER |
 | `make noise` | the noise estimate at NOISE_CORNER (slow by default) |
-| `make model` | the noise window against its closed forms |
-| `make test` | the project's tests, then `signoff run signoff/urbcds.toml` |
+| `make model` | the model's tests: the white-noise closed form of the reset-RC scheme at lambda 1, its square-root growth with pixel rate, the code search and the rejection of bad parameter files |
+| `make lambda-sweep` | the model bench at slow, then noise against lambda (0.5 to 3) and pixel rate (1 to 10 MS/s) into doc/lambda_sweep.md and its plot, ungated |
+| `make logic` | the search's self-checking testbench and its reset test in Icarus |
+| `make flow` | the search logic through the kit's stock OpenROAD flow |
+| `make plots` | the datasheet's figures, drawn by scripts/plots.py |
+| `make crossings` | each block's shortest bench at the five crossings, outside CI, into doc/crossings.md |
+| `make test` | the project's tests, then `signoff run` on signoff/urbcds_core.toml and signoff/urbcds.toml |
 
-`make test` is the test command, and CI runs it through `.ci/run`, which installs the Python modules listed in requirements.txt. A whole CI run took 826 to 979 s (14 to 16 minutes) on 8 cores, most of it the 20 calibration runs.
+`make test` is the test command, and CI runs it through `.ci/run`, which installs the Python modules listed in requirements.txt. A whole CI run took 42.3 minutes on 8 cores, above the 30 minutes aimed at. Most of it is the 20 calibration runs and the four model bench runs.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, and its last line is its verdict: only SIGNOFF PASS is signed off. The locked limits are in signoff/urbcds.limits.toml and the project's configuration in signoff/urbcds.toml. Every row, cell or fault not yet met or built stands in signoff/pending with its reason, and CI prints that list.
+The project needs `signoff`, the sign-off tool installed on the design machines, and its last line is its verdict: only SIGNOFF PASS is signed off. The locked limits are in signoff/urbcds.limits.toml and signoff/urbcds_core.limits.toml, and the project's configurations in signoff/urbcds.toml and signoff/urbcds_core.toml. Every item not yet met stands in signoff/pending with its reason, and CI prints that list.
 
 ## Status
 
-The core (lowpass with its trim string, level shifters and clamp) is drawn in Magic Tcl and every row of the channel runs on it extracted, capacitance only. The other blocks are schematics with estimated wire loads. The reset rejection at the slow corners' calibrated code, the crossings, the behavioural model's gain part, the logic's own bench and its OpenROAD flow and the datasheet are still open. They stand in signoff/pending with their reasons. The noise figure is an estimate: ngspice has no periodic noise analysis, so each phase's .noise spectrum is sampled by the model, and the kT/C of each sampling capacitor is added analytically.
+The core (lowpass with its trim string, level shifters and clamp) is drawn in Magic Tcl and every row of the channel runs on it extracted, capacitance only. The other blocks are schematics with estimated wire loads. The behavioural model takes its parameters from block decks at each corner and matches the transistor chain within 0.11 % on gain. The search logic has its own testbench and goes through the stock OpenROAD flow. signoff/pending lists what stays open: the noise stretch row, the comparator's 1.5 mV design target and the buffer's noise budget at two crossings. The noise figure is an estimate: ngspice has no periodic noise analysis, so each phase's .noise spectrum is sampled by the model, and the kT/C of each sampling capacitor is added analytically.
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, xschem with the kit's xschemrc (PDK=ihp-sg13g2), Icarus Verilog 13 through ngspice's d_cosim, Python 3.11 with NumPy, and signoff. Leaf cells are xschem schematics in xschem/, netlisted by the Makefile into build/xschem/. The core and the chain are hand-written SPICE in spice/. Benches are plain ngspice decks in benches/, and the make targets run one at one corner through `signoff sim`. The core is drawn by layout/core.tcl in Magic and signed off extracted in signoff/urbcds_core.toml. The noise estimate and its window are Python in model/.
+ngspice 45 with the kit's OSDI models, xschem with the kit's xschemrc (PDK=ihp-sg13g2), Icarus Verilog 13 (through ngspice's d_cosim and on its own for the logic's testbenches), Magic, KLayout and Netgen for the core, OpenROAD-flow-scripts with Yosys for the logic, Python 3.11 with NumPy and Matplotlib, and signoff. Leaf cells are xschem schematics in xschem/, netlisted by the Makefile into build/xschem/. The core and the chain are hand-written SPICE in spice/. Benches are plain ngspice decks in benches/, and the make targets run one at one corner through `signoff sim`. The core is drawn by layout/core.tcl in Magic and signed off extracted in signoff/urbcds_core.toml. The behavioural model, its bench and the noise estimate are Python in model/, and the search logic's testbenches are in tb/ and its flow script in flow/.
 
 ## Documents
+
+- doc/datasheet.rst: the datasheet.
+- doc/crossings.md: the crossings run, generated by make crossings.
+- doc/lambda_sweep.md: noise against lambda and pixel rate, generated by make lambda-sweep.
 
 - doc/design_review.rst: the review of the plan and what covers each finding.
 - doc/notes/: each design failure met, with its cause and fix.
