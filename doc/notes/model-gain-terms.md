@@ -33,3 +33,5 @@ The same bench then gave these figures, one `signoff sim signoff/urbcds.toml mod
 | slow_cold | 24 | 1.2796 | 0.49853 | 0.49903 | 0.102% |
 
 The bit sum of tau was checked against code 31, which the filter deck also simulates. It was 0.05% off at typ and fast, 0.43% at slow and 1.17% at slow_cold, where the closed bypass switches' resistance is highest. The searched codes at the slow corners sit near code 25, so the chain comparison above is the figure that counts there.
+
+These runs were made before the follower's cascode bias and the bypass switches changed (note on the follower sink headroom). In the CI run on a clean clone of commit 53bd592, with those changes, the model's search ended on codes 14, 23, 4 and 22 at typ, slow, fast and slow_cold, and the model was within 0.058 %, 0.104 %, 0.037 % and 0.099 % of the chain.
