@@ -5,6 +5,8 @@ urbcds start-up calibration: supplies from zero, the search through d_cosim, gai
 .param vdd=3.3 vddd=1.2
 * 10 TOhm on every node lets the operating point converge at the fast corner, -20 C
 .option method=gear reltol=1e-4 rshunt=1e13
+* klu shortens the run on the extracted core; the noise decks keep the default solver, since klu breaks .noise
+.option klu
 
 * supplies ramp from zero over 1 us; vcl and vcal are the array's shared reference rails
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -50,7 +52,8 @@ xdut pix out fr fi cl shr sh strobe az vcl vcal iref code4 code3 code2 code1 cod
 cadc out 0 2p
 cdone done 0 10f
 
-.tran 0.2n 5470n
+* a 1 ns step cap in place of the 0.2 ns default moves gain and lambda by under 1e-4
+.tran 0.2n 5470n 0 1n
 .save v(out) v(xdut.lpf_out) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .include $ROOT/benches/include/cal_meas.sp
