@@ -60,7 +60,7 @@ FILTER = """filter deck of the urbcds model
 .include {header}
 .include {root}/benches/include/lambda.sp
 .include {netlist}
-.option reltol=1e-5
+.option reltol=1e-5 klu
 {rails}
 .include {root}/benches/include/clocks.sp
 vclamp_open clamp_open 0 0
@@ -228,6 +228,7 @@ def printed(text, name):
 HOLD = """hold deck of the urbcds model
 .include {header}
 .include {netlist}
+.option klu
 {rails}
 .include {root}/benches/include/clocks.sp
 {instances}
