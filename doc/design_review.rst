@@ -53,7 +53,7 @@ form.
    * - R7
      - The buffer's noise was budgeted 40% low.
      - moderate
-     - The buffer drives 4 pF, 2 pF of it its own, and its noise stays under 2.8 kT/(3 pF) at every corner and crossing.
+     - The buffer drives 5 pF, 3 pF of it its own, and its noise stays under 2.8 kT/(3 pF) at every corner and crossing.
      - noise command, entry noise_buffer_uv
    * - R8
      - Gates see 3.6 V at the fast corner, beyond the kit's 3.3 V rating.

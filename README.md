@@ -19,7 +19,7 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
    |
   sh      hold reset to vcl, hold switch, Csh = 2.5 pF
    |
-  fcbuf   folded-cascode unity-gain buffer, 2 pF own load  --> out (2 pF ADC load)
+  fcbuf   folded-cascode unity-gain buffer, 3 pF own load  --> out (2 pF ADC load)
    |
   comp    preamplified StrongARM, calibration only  --> cal_sar (SystemVerilog) --> code[4:0]
 ```
