@@ -10,9 +10,9 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=p1 lab=out}
 C {devices/lab_pin.sym} -20 100 0 0 {name=p2 lab=in}
 C {devices/lab_pin.sym} 20 130 0 1 {name=p3 lab=vssa}
 C {devices/lab_pin.sym} 20 100 0 1 {name=p4 lab=out}
-T {source, 15 times the bias diode for 300 uA; long for output resistance} 0 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M2 l=1u w=120u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=p5 lab=vdda}
+T {source, 15 times the bias diode for 300 uA; long for output resistance; 240 um wide, twice the undegenerated width, so its saturation voltage drops by 70 mV and the degeneration's drop does not bend the follower at the top of its range} 0 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M2 l=1u w=240u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=p5 lab=tail}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=p6 lab=vbpf}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=p7 lab=out}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=p8 lab=vdda}
@@ -31,6 +31,10 @@ C {devices/lab_pin.sym} 700 -70 0 0 {name=p19 lab=vbpf}
 C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C3 model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -130 0 0 {name=p20 lab=vdda}
 C {devices/lab_pin.sym} 900 -70 0 0 {name=p21 lab=vbpf}
+T {source degeneration, 1.2 kOhm cuts the source's drain noise current by 1 + gm R, about 3.5, and its 0.4 V drop leaves the source 0.38 V above saturation at a 1.0 V input, the filter node's highest, at slow and slow_cold} 1100 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=R2 w=4u l=18.5u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1100 -130 0 0 {name=p22 lab=vdda}
+C {devices/lab_pin.sym} 1100 -70 0 0 {name=p23 lab=tail}
 C {devices/ipin.sym} -300 -100 0 0 {name=p13 lab=in}
 C {devices/opin.sym} -300 -50 0 0 {name=p14 lab=out}
 C {devices/ipin.sym} -300 0 0 0 {name=p15 lab=vbp}
