@@ -43,7 +43,13 @@ Every figure comes from single `signoff sim ... -j 1` runs of this change on the
 | chain, fast | crosstalk | 0.086 mV | 0.084 mV |
 | chain, fast | power | 3.023 mW | 3.071 mW |
 | cal, slow | code, gain after trim, lambda | 25, 0.5067, 1.275 (CI run) | 24, 0.5012, 1.239 |
+| cal, typ | code, gain after trim, lambda | 16, 0.5040, 1.269 (CI run) | 15, 0.5006, 1.249 |
+| cal, fast | code, gain after trim, lambda | 5, 0.5029, 1.263 (CI run) | 5, 0.5037, 1.263 |
+| cal, slow_cold | code, gain after trim, lambda | 23, 0.5007, 1.265 (CI run) | 23, 0.5016, 1.264 |
+| chain, slow_cold | reset shift, crosstalk, power | 0.175 mV, 0.069 mV, 2.377 mW | 0.195 mV, 0.076 mV, 2.414 mW |
 
-The split of the new design at code 23 gives M1 55.1 uV, the degeneration resistor 25.9 uV and M2 17.3 uV, with the follower and its bias at 63.8 uV and the other devices unchanged at 66.0 uV. The noise command's runs were `signoff sim signoff/urbcds.toml noise --corner slow -j 1`, the chain's `chain --corner slow --samples 0 -j 1` and `--corner fast`, and the calibration's `cal --corner slow --samples 0 -j 1`.
+Every row of these benches is still met. The reset shift rose by 0.008 mV at fast and 0.020 mV at slow_cold, and the crosstalk by 0.003 mV at slow, where it is 0.005 mV inside the stretch row. Power rises by the extra branch and the follower's slightly higher current. The chain was not run at typ.
+
+The split of the new design at code 23 gives M1 55.1 uV, the degeneration resistor 25.9 uV and M2 17.3 uV, with the follower and its bias at 63.8 uV and the other devices unchanged at 66.0 uV. The noise command's runs were `signoff sim signoff/urbcds.toml noise --corner slow -j 1`, the chain's `chain --corner slow --samples 0 -j 1` and at fast and slow_cold, and the calibration's `cal --corner slow --samples 0 -j 1` and at typ, fast and slow_cold. With tests/faults/sfp_well.patch applied to a copy, the calibration at typ gave 0.4403 V/V at code 31, so function_typ still fails on it.
 
 The next step in this term is M1 itself. With a 1.5 kOhm degeneration, a follower twice as wide gave 89.0 uV against 90.5 uV in the same hand runs, for twice M1's gate capacitance on the filter node, and was not taken.
