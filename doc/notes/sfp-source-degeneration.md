@@ -19,7 +19,7 @@ The follower term was split by device. The noise deck that the command wrote was
 
 The follower and its bias alone give 74.1 uV, and the other devices 66.1 uV. The switches enter because the command reads the noise across Ccl and on Csh with those switches closed, so their thermal noise is in the spectra as well as in the kT/C terms. Most of M2's share is its channel thermal noise (40.7 uV) and its induced gate noise (18.2 uV). Its flicker noise and the bias line's noise largely cancel in the double sampling. M2 ran at 300 uA with a gm of 1.27 mS against the follower's 1.68 mS, so its drain noise reached the output at 0.76 of M1's own in power.
 
-A 99 to 80 uV target cannot be met in the follower's source alone. With M2 removed from the spectra the term is still 87.5 uV.
+The source device alone cannot bring the term much lower, since with M2 removed from the spectra it is still 87.5 uV.
 
 ## Fix
 M2 has a 1.2 kOhm rppd in its source (4 um by 18.5 um), which cuts its drain noise current by 1 + gm R, 3.3 to 3.8. The resistor's own 4kT/R then dominates that branch. The drop is 0.40 V at slow_cold and 0.41 V at slow. At a 1.0 V follower input, the filter node's highest level, M2 stays 0.38 V above its saturation voltage at slow and at slow_cold (DC sweep of the follower with its bias). M2 is now 240 um wide, twice its first width, so that its saturation voltage is about 70 mV lower. At 120 um the same resistor bent the follower at the top of its range, and the chain's reset shift at slow rose from 0.145 to 0.211 mV.
@@ -48,7 +48,7 @@ Every figure comes from single `signoff sim ... -j 1` runs of this change on the
 | cal, slow_cold | code, gain after trim, lambda | 23, 0.5007, 1.265 (CI run) | 23, 0.5016, 1.264 |
 | chain, slow_cold | reset shift, crosstalk, power | 0.175 mV, 0.069 mV, 2.377 mW | 0.195 mV, 0.076 mV, 2.414 mW |
 
-Every row of these benches is still met. The reset shift rose by 0.008 mV at fast and 0.020 mV at slow_cold, and the crosstalk by 0.003 mV at slow, where it is 0.005 mV inside the stretch row. Power rises by the extra branch and the follower's slightly higher current. The chain was not run at typ.
+Every row of these benches is still met. The reset shift rose by 0.008 mV at fast and 0.020 mV at slow_cold, and the crosstalk by 0.003 mV at slow, where it is 0.005 mV inside the stretch row. Power rises by 0.04 to 0.05 mW, which is the extra 20 uA branch less a slightly lower follower current in the DC sweeps. The chain was not run at typ.
 
 The split of the new design at code 23 gives M1 55.1 uV, the degeneration resistor 25.9 uV and M2 17.3 uV, with the follower and its bias at 63.8 uV and the other devices unchanged at 66.0 uV. The noise command's runs were `signoff sim signoff/urbcds.toml noise --corner slow -j 1`, the chain's `chain --corner slow --samples 0 -j 1` and at fast and slow_cold, and the calibration's `cal --corner slow --samples 0 -j 1` and at typ, fast and slow_cold. With tests/faults/sfp_well.patch applied to a copy, the calibration at typ gave 0.4403 V/V at code 31, so function_typ still fails on it.
 
