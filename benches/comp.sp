@@ -74,18 +74,20 @@ while k lt $coarse
   let k = k + 1
 end
 echo "coarse: $&flips flips, first 0 in frame $&edge"
-let base = 0.295 + (edge - 1) * 0.5m
+* the fine staircase starts and ends one step outside the coarse bracket, because a trip within
+* a few tens of microvolts of a coarse step need not give the same decision in both runs
+let base = 0.295 + (edge - 1) * 0.5m - 0.1m
 set base = "$&base"
 let good = (flips = 1) & (edge gt 0)
 set coarse_good = "$&good"
 
 * fine staircase, 0.1 mV a frame across the coarse bracket
-set fine = 6
+set fine = 8
 alter vbase dc = $base
 alter vinc dc = 0.1m
-tran 0.2n 2.4u 0 1n
+tran 0.2n 3.2u 0 1n
 linearize
-if length(v(out)) lt 12000
+if length(v(out)) lt 16000
   set complete = 0
 end
 let k = 0

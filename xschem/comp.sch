@@ -221,67 +221,61 @@ C {devices/lab_pin.sym} 20 750 0 1 {name=p127 lab=tail}
 C {devices/lab_pin.sym} 20 810 0 1 {name=p128 lab=dp}
 C {devices/lab_pin.sym} -20 780 0 0 {name=p129 lab=xp}
 C {devices/lab_pin.sym} 20 780 0 1 {name=p130 lab=tail}
-T {one of 4 units a side, 480 um2 a side for 0.33 mV sigma} -30 830 0 0 0.15 0.15 {}
+T {one of 4 units a side, 480 um2 a side} -30 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 780 0 0 {name=MIP1 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 750 0 1 {name=p131 lab=tail}
 C {devices/lab_pin.sym} 280 810 0 1 {name=p132 lab=dp}
 C {devices/lab_pin.sym} 240 780 0 0 {name=p133 lab=xp}
 C {devices/lab_pin.sym} 280 780 0 1 {name=p134 lab=tail}
-T {one of 4 units a side, 480 um2 a side for 0.33 mV sigma} 230 830 0 0 0.15 0.15 {}
+T {one of 4 units a side, 480 um2 a side} 230 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 780 0 0 {name=MIP2 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 750 0 1 {name=p135 lab=tail}
 C {devices/lab_pin.sym} 540 810 0 1 {name=p136 lab=dp}
 C {devices/lab_pin.sym} 500 780 0 0 {name=p137 lab=xp}
 C {devices/lab_pin.sym} 540 780 0 1 {name=p138 lab=tail}
-T {one of 4 units a side, 480 um2 a side for 0.33 mV sigma} 490 830 0 0 0.15 0.15 {}
+T {one of 4 units a side, 480 um2 a side} 490 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 780 0 0 {name=MIP3 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 750 0 1 {name=p139 lab=tail}
 C {devices/lab_pin.sym} 800 810 0 1 {name=p140 lab=dp}
 C {devices/lab_pin.sym} 760 780 0 0 {name=p141 lab=xp}
 C {devices/lab_pin.sym} 800 780 0 1 {name=p142 lab=tail}
-T {one of 4 units a side, 480 um2 a side for 0.33 mV sigma} 750 830 0 0 0.15 0.15 {}
+T {one of 4 units a side, 480 um2 a side} 750 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 780 0 0 {name=MIN0 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 750 0 1 {name=p143 lab=tail}
 C {devices/lab_pin.sym} 1060 810 0 1 {name=p144 lab=dn}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=p145 lab=xn}
 C {devices/lab_pin.sym} 1060 780 0 1 {name=p146 lab=tail}
-T {one of 4 units a side, 480 um2 a side for 0.33 mV sigma} 1010 830 0 0 0.15 0.15 {}
+T {one of 4 units a side, 480 um2 a side} 1010 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 780 0 0 {name=MIN1 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 750 0 1 {name=p147 lab=tail}
 C {devices/lab_pin.sym} 1320 810 0 1 {name=p148 lab=dn}
 C {devices/lab_pin.sym} 1280 780 0 0 {name=p149 lab=xn}
 C {devices/lab_pin.sym} 1320 780 0 1 {name=p150 lab=tail}
-T {one of 4 units a side, 480 um2 a side for 0.33 mV sigma} 1270 830 0 0 0.15 0.15 {}
+T {one of 4 units a side, 480 um2 a side} 1270 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 780 0 0 {name=MIN2 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 750 0 1 {name=p151 lab=tail}
 C {devices/lab_pin.sym} 1580 810 0 1 {name=p152 lab=dn}
 C {devices/lab_pin.sym} 1540 780 0 0 {name=p153 lab=xn}
 C {devices/lab_pin.sym} 1580 780 0 1 {name=p154 lab=tail}
-T {one of 4 units a side, 480 um2 a side for 0.33 mV sigma} 1530 830 0 0 0.15 0.15 {}
+T {one of 4 units a side, 480 um2 a side} 1530 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 780 0 0 {name=MIN3 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 750 0 1 {name=p155 lab=tail}
 C {devices/lab_pin.sym} 1840 810 0 1 {name=p156 lab=dn}
 C {devices/lab_pin.sym} 1800 780 0 0 {name=p157 lab=xn}
 C {devices/lab_pin.sym} 1840 780 0 1 {name=p158 lab=tail}
-T {one of 4 units a side, 480 um2 a side for 0.33 mV sigma} 1790 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 780 0 0 {name=MLP l=12u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one of 4 units a side, 480 um2 a side} 1790 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 780 0 0 {name=MLP l=3u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 750 0 1 {name=p159 lab=dp}
 C {devices/lab_pin.sym} 2100 810 0 1 {name=p160 lab=vssa}
 C {devices/lab_pin.sym} 2060 780 0 0 {name=p161 lab=dp}
 C {devices/lab_pin.sym} 2100 780 0 1 {name=p162 lab=vssa}
-T {diode load, gain about 9, long for matching} 2050 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2340 780 0 0 {name=MLN l=12u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode load, gain about 9, small so that dp settles within az} 2050 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2340 780 0 0 {name=MLN l=3u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2360 750 0 1 {name=p163 lab=dn}
 C {devices/lab_pin.sym} 2360 810 0 1 {name=p164 lab=vssa}
 C {devices/lab_pin.sym} 2320 780 0 0 {name=p165 lab=dn}
 C {devices/lab_pin.sym} 2360 780 0 1 {name=p166 lab=vssa}
 T {matches MLP} 2310 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 780 0 0 {name=MEQ l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 750 0 1 {name=p167 lab=dp}
-C {devices/lab_pin.sym} 2620 810 0 1 {name=p168 lab=dn}
-C {devices/lab_pin.sym} 2580 780 0 0 {name=p169 lab=azt}
-C {devices/lab_pin.sym} 2620 780 0 1 {name=p170 lab=vssa}
-T {equalizes the outputs during auto-zero} 2570 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2860 780 0 0 {name=CWDP model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 2860 750 0 0 {name=p171 lab=dp}
 C {devices/lab_pin.sym} 2860 810 0 0 {name=p172 lab=vssa}
@@ -295,66 +289,66 @@ C {devices/lab_pin.sym} 3380 750 0 0 {name=p175 lab=tail}
 C {devices/lab_pin.sym} 3380 810 0 0 {name=p176 lab=vssa}
 T {wire-load estimate} 3350 830 0 0 0.15 0.15 {}
 T {second stage} 0 930 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MPT2 l=2u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MPT2 l=2u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=p177 lab=vdda}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=p178 lab=tail2}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=p179 lab=pbias}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=p180 lab=vdda}
-T {tail, 2 fingers of MP0 for 20 uA} -30 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1040 0 0 {name=MJA0 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail, 4 fingers of MP0 for 40 uA} -30 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1040 0 0 {name=MJA0 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 1010 0 1 {name=p181 lab=tail2}
 C {devices/lab_pin.sym} 280 1070 0 1 {name=p182 lab=ea}
 C {devices/lab_pin.sym} 240 1040 0 0 {name=p183 lab=dn}
 C {devices/lab_pin.sym} 280 1040 0 1 {name=p184 lab=tail2}
-T {one of 4 units a side, isolates the latch and divides its offset} 230 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1040 0 0 {name=MJA1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one of 4 units a side, small since its offset is stored} 230 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1040 0 0 {name=MJA1 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 1010 0 1 {name=p185 lab=tail2}
 C {devices/lab_pin.sym} 540 1070 0 1 {name=p186 lab=ea}
 C {devices/lab_pin.sym} 500 1040 0 0 {name=p187 lab=dn}
 C {devices/lab_pin.sym} 540 1040 0 1 {name=p188 lab=tail2}
-T {one of 4 units a side, isolates the latch and divides its offset} 490 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 1040 0 0 {name=MJA2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one of 4 units a side, small since its offset is stored} 490 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1040 0 0 {name=MJA2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 1010 0 1 {name=p189 lab=tail2}
 C {devices/lab_pin.sym} 800 1070 0 1 {name=p190 lab=ea}
 C {devices/lab_pin.sym} 760 1040 0 0 {name=p191 lab=dn}
 C {devices/lab_pin.sym} 800 1040 0 1 {name=p192 lab=tail2}
-T {one of 4 units a side, isolates the latch and divides its offset} 750 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1040 0 0 {name=MJA3 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one of 4 units a side, small since its offset is stored} 750 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1040 0 0 {name=MJA3 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1010 0 1 {name=p193 lab=tail2}
 C {devices/lab_pin.sym} 1060 1070 0 1 {name=p194 lab=ea}
 C {devices/lab_pin.sym} 1020 1040 0 0 {name=p195 lab=dn}
 C {devices/lab_pin.sym} 1060 1040 0 1 {name=p196 lab=tail2}
-T {one of 4 units a side, isolates the latch and divides its offset} 1010 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1040 0 0 {name=MJB0 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one of 4 units a side, small since its offset is stored} 1010 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1040 0 0 {name=MJB0 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1010 0 1 {name=p197 lab=tail2}
 C {devices/lab_pin.sym} 1320 1070 0 1 {name=p198 lab=eb}
 C {devices/lab_pin.sym} 1280 1040 0 0 {name=p199 lab=dp}
 C {devices/lab_pin.sym} 1320 1040 0 1 {name=p200 lab=tail2}
-T {one of 4 units a side, isolates the latch and divides its offset} 1270 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1040 0 0 {name=MJB1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one of 4 units a side, small since its offset is stored} 1270 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1040 0 0 {name=MJB1 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1010 0 1 {name=p201 lab=tail2}
 C {devices/lab_pin.sym} 1580 1070 0 1 {name=p202 lab=eb}
 C {devices/lab_pin.sym} 1540 1040 0 0 {name=p203 lab=dp}
 C {devices/lab_pin.sym} 1580 1040 0 1 {name=p204 lab=tail2}
-T {one of 4 units a side, isolates the latch and divides its offset} 1530 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1040 0 0 {name=MJB2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one of 4 units a side, small since its offset is stored} 1530 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1040 0 0 {name=MJB2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1010 0 1 {name=p205 lab=tail2}
 C {devices/lab_pin.sym} 1840 1070 0 1 {name=p206 lab=eb}
 C {devices/lab_pin.sym} 1800 1040 0 0 {name=p207 lab=dp}
 C {devices/lab_pin.sym} 1840 1040 0 1 {name=p208 lab=tail2}
-T {one of 4 units a side, isolates the latch and divides its offset} 1790 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1040 0 0 {name=MJB3 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one of 4 units a side, small since its offset is stored} 1790 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1040 0 0 {name=MJB3 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1010 0 1 {name=p209 lab=tail2}
 C {devices/lab_pin.sym} 2100 1070 0 1 {name=p210 lab=eb}
 C {devices/lab_pin.sym} 2060 1040 0 0 {name=p211 lab=dp}
 C {devices/lab_pin.sym} 2100 1040 0 1 {name=p212 lab=tail2}
-T {one of 4 units a side, isolates the latch and divides its offset} 2050 1090 0 0 0.15 0.15 {}
+T {one of 4 units a side, small since its offset is stored} 2050 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2340 1040 0 0 {name=MLA l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2360 1010 0 1 {name=p213 lab=ea}
 C {devices/lab_pin.sym} 2360 1070 0 1 {name=p214 lab=vssa}
 C {devices/lab_pin.sym} 2320 1040 0 0 {name=p215 lab=ea}
 C {devices/lab_pin.sym} 2360 1040 0 1 {name=p216 lab=vssa}
-T {diode load, gain about 5} 2310 1090 0 0 0.15 0.15 {}
+T {diode load, gain about 4 at 20 uA} 2310 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1040 0 0 {name=MLB l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 1010 0 1 {name=p217 lab=eb}
 C {devices/lab_pin.sym} 2620 1070 0 1 {name=p218 lab=vssa}
@@ -407,49 +401,49 @@ T {sized for the decision time at slow, 85 C} 1010 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1300 0 0 {name=MI1a l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1270 0 1 {name=p247 lab=lt}
 C {devices/lab_pin.sym} 1320 1330 0 1 {name=p248 lab=qa}
-C {devices/lab_pin.sym} 1280 1300 0 0 {name=p249 lab=ea}
+C {devices/lab_pin.sym} 1280 1300 0 0 {name=p249 lab=ga}
 C {devices/lab_pin.sym} 1320 1300 0 1 {name=p250 lab=vdda}
 T {one of 4 units a side, L = 2 um against the length spread} 1270 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1300 0 0 {name=MI1b l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1270 0 1 {name=p251 lab=lt}
 C {devices/lab_pin.sym} 1580 1330 0 1 {name=p252 lab=qa}
-C {devices/lab_pin.sym} 1540 1300 0 0 {name=p253 lab=ea}
+C {devices/lab_pin.sym} 1540 1300 0 0 {name=p253 lab=ga}
 C {devices/lab_pin.sym} 1580 1300 0 1 {name=p254 lab=vdda}
 T {one of 4 units a side, L = 2 um against the length spread} 1530 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1300 0 0 {name=MI1c l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1270 0 1 {name=p255 lab=lt}
 C {devices/lab_pin.sym} 1840 1330 0 1 {name=p256 lab=qa}
-C {devices/lab_pin.sym} 1800 1300 0 0 {name=p257 lab=ea}
+C {devices/lab_pin.sym} 1800 1300 0 0 {name=p257 lab=ga}
 C {devices/lab_pin.sym} 1840 1300 0 1 {name=p258 lab=vdda}
 T {one of 4 units a side, L = 2 um against the length spread} 1790 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1300 0 0 {name=MI1d l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1270 0 1 {name=p259 lab=lt}
 C {devices/lab_pin.sym} 2100 1330 0 1 {name=p260 lab=qa}
-C {devices/lab_pin.sym} 2060 1300 0 0 {name=p261 lab=ea}
+C {devices/lab_pin.sym} 2060 1300 0 0 {name=p261 lab=ga}
 C {devices/lab_pin.sym} 2100 1300 0 1 {name=p262 lab=vdda}
 T {one of 4 units a side, L = 2 um against the length spread} 2050 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2340 1300 0 0 {name=MI2a l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2360 1270 0 1 {name=p263 lab=lt}
 C {devices/lab_pin.sym} 2360 1330 0 1 {name=p264 lab=qb}
-C {devices/lab_pin.sym} 2320 1300 0 0 {name=p265 lab=eb}
+C {devices/lab_pin.sym} 2320 1300 0 0 {name=p265 lab=gb}
 C {devices/lab_pin.sym} 2360 1300 0 1 {name=p266 lab=vdda}
 T {one of 4 units a side, L = 2 um against the length spread} 2310 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1300 0 0 {name=MI2b l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 1270 0 1 {name=p267 lab=lt}
 C {devices/lab_pin.sym} 2620 1330 0 1 {name=p268 lab=qb}
-C {devices/lab_pin.sym} 2580 1300 0 0 {name=p269 lab=eb}
+C {devices/lab_pin.sym} 2580 1300 0 0 {name=p269 lab=gb}
 C {devices/lab_pin.sym} 2620 1300 0 1 {name=p270 lab=vdda}
 T {one of 4 units a side, L = 2 um against the length spread} 2570 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2860 1300 0 0 {name=MI2c l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 1270 0 1 {name=p271 lab=lt}
 C {devices/lab_pin.sym} 2880 1330 0 1 {name=p272 lab=qb}
-C {devices/lab_pin.sym} 2840 1300 0 0 {name=p273 lab=eb}
+C {devices/lab_pin.sym} 2840 1300 0 0 {name=p273 lab=gb}
 C {devices/lab_pin.sym} 2880 1300 0 1 {name=p274 lab=vdda}
 T {one of 4 units a side, L = 2 um against the length spread} 2830 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3120 1300 0 0 {name=MI2d l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3140 1270 0 1 {name=p275 lab=lt}
 C {devices/lab_pin.sym} 3140 1330 0 1 {name=p276 lab=qb}
-C {devices/lab_pin.sym} 3100 1300 0 0 {name=p277 lab=eb}
+C {devices/lab_pin.sym} 3100 1300 0 0 {name=p277 lab=gb}
 C {devices/lab_pin.sym} 3140 1300 0 1 {name=p278 lab=vdda}
 T {one of 4 units a side, L = 2 um against the length spread} 3090 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3380 1300 0 0 {name=MC1a l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -669,3 +663,31 @@ C {devices/lab_pin.sym} 800 2030 0 1 {name=p418 lab=vssa}
 C {devices/lab_pin.sym} 760 2000 0 0 {name=p419 lab=test}
 C {devices/lab_pin.sym} 800 2000 0 1 {name=p420 lab=vssa}
 T {rated length} 750 2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 6500 1300 0 0 {name=COA model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 6500 1270 0 0 {name=p421 lab=ga}
+C {devices/lab_pin.sym} 6500 1330 0 0 {name=p422 lab=ea}
+T {150 fF holds the offset of both preamplifier stages, small to settle within az} 6470 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 6760 1300 0 0 {name=COB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 6760 1270 0 0 {name=p423 lab=gb}
+C {devices/lab_pin.sym} 6760 1330 0 0 {name=p424 lab=eb}
+T {matches COA} 6730 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7020 1300 0 0 {name=MOA l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7040 1270 0 1 {name=p425 lab=ga}
+C {devices/lab_pin.sym} 7040 1330 0 1 {name=p426 lab=ref_lo}
+C {devices/lab_pin.sym} 7000 1300 0 0 {name=p427 lab=azd}
+C {devices/lab_pin.sym} 7040 1300 0 1 {name=p428 lab=vssa}
+T {opens with MSH, after the input resets, so their injection is stored too} 6990 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7280 1300 0 0 {name=MOB l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7300 1270 0 1 {name=p429 lab=gb}
+C {devices/lab_pin.sym} 7300 1330 0 1 {name=p430 lab=ref_lo}
+C {devices/lab_pin.sym} 7260 1300 0 0 {name=p431 lab=azd}
+C {devices/lab_pin.sym} 7300 1300 0 1 {name=p432 lab=vssa}
+T {matches MOA} 7250 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 7540 1300 0 0 {name=CWGA model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 7540 1270 0 0 {name=p433 lab=ga}
+C {devices/lab_pin.sym} 7540 1330 0 0 {name=p434 lab=vssa}
+T {wire-load estimate} 7510 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 7800 1300 0 0 {name=CWGB model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 7800 1270 0 0 {name=p435 lab=gb}
+C {devices/lab_pin.sym} 7800 1330 0 0 {name=p436 lab=vssa}
+T {wire-load estimate} 7770 1350 0 0 0.15 0.15 {}
