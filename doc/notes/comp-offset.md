@@ -31,7 +31,7 @@ The split was taken again on the gated circuit with a linear variant of the comp
 | bias, enables and tail | 0.03 mV |
 | latch and output latch, from the bench's 0.71 mV less the groups above | about 0.38 mV |
 
-The input pair alone gives 1.5 mV at 3 sigma. Halving its share would take four times its 960 um2 of gate, and a larger CIN to keep the attenuation, so the target is out of reach by sizing. Each stage's share is removed instead by storing it.
+The input pair alone gives 1.5 mV at 3 sigma. Halving its share would take four times its 960 um2 of gate, and a larger CIN to keep the attenuation, and the other groups would still give 0.56 mV sigma. The target is therefore out of reach by sizing, and the stages' offsets are stored instead.
 
 ### Change
 COA and COB couple the second stage's outputs ea and eb to the latch inputs ga and gb, and MOA and MOB hold ga and gb at ref_lo during auto-zero. Both preamplifier stages, with the input pair, are then zeroed together, and the latch offset is divided by the gain in front of it. MOA and MOB open with MSH, two gate delays after the input resets, so the charge that the resets leave on xp and xn is stored too. MSL moves rnode one gate delay later, after the storage nodes are floating. MEQ is removed, because shorting dp and dn during auto-zero would store zero instead of the first stage's offset.
@@ -50,6 +50,8 @@ The stored value is only right if the preamplifier has settled within auto-zero,
 The comparator draws about 104 uA when enabled instead of 85 uA. It is off outside calibration, so the idle power does not change.
 
 ### Figures
+The 1.5 mV design target is met at typical.
+
 | run | result |
 |---|---|
 | linear variant, all devices, seeds 1 to 6, typical | sigma 0.043 mV, gain 13.6 from the input step to ga minus gb |
@@ -58,12 +60,13 @@ The comparator draws about 104 uA when enabled instead of 85 uA. It is off outsi
 | `signoff sim signoff/urbcds.toml comp --corner fast --samples 0 -j 1` | offset -0.55 mV, 106 uA |
 | `signoff sim signoff/urbcds.toml comp --corner slow_cold --samples 0 -j 1` | offset -0.05 mV, 104 uA |
 | `signoff sim signoff/urbcds.toml cal --corner typ --samples 0 -j 1` | code 15 after 16 pixel clocks, gain 0.4998 |
+| `signoff sim signoff/urbcds.toml comp --corner typ -j 1`, 30 samples | 3 sigma = 0.91 mV (sigma 0.30 mV, mean -0.26 mV), all 30 measured |
 
 In the channel the search now ends on code 15 instead of 16. At code 16 the test step on out is 303.7 mV (gain 0.5062), 2.5 mV above the designed trip of 301.2 mV, so code 15 is the answer that the centring intends. The former comparator ended on code 16 in the CI run at the same gain, so in the channel it tripped at least 2.5 mV high.
 
 ### Remaining
-What is left is almost all the latch's own offset, about 4 mV sigma at its inputs, divided by the gain of 13.6 in front of it. The stored front end contributes 0.04 mV.
+What is left is almost all the latch's own offset, about 4.1 mV sigma at its inputs, divided by the gain of 13.6 in front of it. The stored front end contributes 0.04 mV.
 
-The preamplifier is still not fully settled when the storage switches open. On the nominal circuit, ea minus eb at the end of auto-zero differs by about 7 mV between the first frame, which starts from the operating point, and a frame that follows a decision. Every frame of the bench and every bit of the calibration follows a decision, so this moves the mean trip rather than the spread. It also lets a decision within a few tens of microvolts of the trip depend on the frames before it. On sample 20 the same 301.0 mV step gave 0 in the coarse staircase and 1 in the fine one, which then found no flip, and the row was not measured. The fine staircase of the bench therefore starts and ends one 0.1 mV step outside the coarse bracket.
+The preamplifier is still not fully settled when the storage switches open. On the nominal circuit, ea minus eb at the end of auto-zero differs by about 7 mV between the first frame, which starts from the operating point, and a frame that follows a decision. Every frame of the bench follows a decision, as does every bit of the calibration after the first, so this moves the mean trip rather than the spread. The first bit follows the settling pixels, so its trip can differ from that of the later bits by about 7 mV over the gain to ea, a few tenths of a millivolt. That shift was estimated, not measured. It also lets a decision within a few tens of microvolts of the trip depend on the frames before it. On sample 20 the same 301.0 mV step gave 0 in the coarse staircase and 1 in the fine one, which then found no flip, and the row was not measured. The fine staircase of the bench therefore starts and ends one 0.1 mV step outside the coarse bracket.
 
 The spread at slow, fast and slow_cold was not run with mismatch, only the nominal trip, and the calibration was not run at slow.
