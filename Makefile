@@ -113,7 +113,10 @@ flow:
 test: all
 	$(PYTHON) -m pytest -q tests
 	echo "open items (signoff/pending):"
-	grep -v '^#' signoff/pending | grep -v '^$$'
+	# grep's status 1 is an empty list; a missing or unreadable list stops the target
+	listed=0
+	grep -v -e '^#' -e '^$$' signoff/pending || listed=$$?
+	if [ $$listed -eq 1 ]; then echo "none"; elif [ $$listed -ne 0 ]; then exit $$listed; fi
 	status=0
 	signoff run signoff/urbcds_core.toml || status=1
 	signoff run signoff/urbcds.toml || status=1
