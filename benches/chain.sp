@@ -5,8 +5,6 @@ urbcds chain at code 25: gain, crosstalk, reset rejection, power
 * 10 TOhm on every node lets the operating point converge at the fast corner, -20 C
 * reltol=1e-5 because the rows compare held outputs to 0.01 mV, and at 1e-4 the time steps alone move them by 0.05 mV
 .option method=gear reltol=1e-5 rshunt=1e13
-* klu shortens the run on the extracted core; the noise decks keep the default solver, since klu breaks .noise
-.option klu
 
 * pixel: 2.4 V reset through 5 kOhm into the 0.5 pF column
 * pixels 6 dark, 7 at 0.6 V, 8 dark, 9 and 10 with the reset 50 mV up, 12 and 13 with it 50 mV down

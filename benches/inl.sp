@@ -5,8 +5,6 @@ urbcds linearity: 0 to 0.6 V in 0.1 V steps at code 25
 * 10 TOhm on every node lets the operating point converge at the fast corner, -20 C
 * reltol=1e-5 because the rows compare held outputs to 0.01 mV, and at 1e-4 the time steps alone move them by 0.05 mV
 .option method=gear reltol=1e-5 rshunt=1e13
-* klu shortens the run on the extracted core; the noise decks keep the default solver, since klu breaks .noise
-.option klu
 
 * pixel: 2.4 V reset through 5 kOhm into the 0.5 pF column; pixels 6 to 12 carry 0 to 0.6 V
 vpix pix_s 0 pwl(0 2.4 1282n 2.4 1283n 2.3 1380n 2.3 1381n 2.4 1482n 2.4 1483n 2.2 1580n 2.2 1581n 2.4

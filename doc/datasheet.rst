@@ -16,7 +16,7 @@ Block diagram
                                     │
                                     └──> sh (hold reset shr, hold sh, Csh 2.5 pF) ──> fcbuf ──> out (2 pF ADC)
                                                                                       │
-   code[4:0] <── cal_sar (1.2 V logic) <── comp (preamplified StrongARM, strobe, az) <─┘
+   code[4:0] <── cal_sar (1.2 V logic) <── comp (preamp, StrongARM, strobe, az) <─────┘
 
 .. list-table::
    :header-rows: 1
@@ -31,16 +31,16 @@ Block diagram
      - reset RC lowpass with its rppd trim string, window and reset switches, the five level shifters of the trim code, and the clamp; drawn in Magic
      -
    * - sfp
-     - PMOS source follower in its own n-well, filtered source bias
+     - PMOS source follower in its own n-well, its source device degenerated and its bias filtered
      - 300 uA
    * - sh
      - hold reset to vcl and hold switch onto Csh
      -
    * - fcbuf
-     - folded-cascode unity-gain buffer into the ADC's 2 pF
-     -
+     - folded-cascode unity-gain buffer with 3 pF of its own, into the ADC's 2 pF
+     - 150 uA
    * - comp
-     - preamplified StrongARM comparator with input auto-zero, powered only during calibration
+     - two-stage preamplifier with input auto-zero and its offset stored in front of a StrongARM latch, powered only during calibration
      -
    * - cal_sar
      - successive-approximation search of the trim code (SystemVerilog)

@@ -13,7 +13,7 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
    |            Cf = 2.0 pF, reset switch fr
    |      trim  complementary bypass switches, body on the follower side
    |      lvlshift x5   1.2 V code to 3.3 V gates
-  sfp     PMOS follower in its own n-well, filtered source bias        300 uA
+  sfp     PMOS follower in its own n-well, degenerated filtered source 300 uA
    |
   core    clamp  Ccl = 5.5 pF, switch to vcl
    |
@@ -21,7 +21,8 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
    |
   fcbuf   folded-cascode unity-gain buffer, 3 pF own load  --> out (2 pF ADC load)
    |
-  comp    preamplified StrongARM, calibration only  --> cal_sar (SystemVerilog) --> code[4:0]
+  comp    two-stage preamplifier with stored offsets, StrongARM latch,
+   |      calibration only  --> cal_sar (SystemVerilog) --> code[4:0]
 ```
 
 ## Results
