@@ -162,7 +162,9 @@ def run(deck, folder, name, label="noise"):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           env=dict(os.environ, OPENBLAS_NUM_THREADS="1"))
     (folder / f"{name}.log").write_text(done.stdout)
-    if done.returncode or re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed", done.stdout):
+    # ngspice warns of each operating-point homotopy that fails before the next one succeeds, so a
+    # "failed" counts only outside those warnings; an operating point that is never found prints an Error
+    if done.returncode or re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small|^(?!Warning:).*failed", done.stdout):
         raise SystemExit(f"{label}: ngspice failed on {name}; see {folder / (name + '.log')}")
     return done.stdout
 
