@@ -153,12 +153,12 @@ A pixel takes 200 ns and has two phases of 100 ns, the reference phase first. Ed
 .. image:: waveform.png
    :alt: clocks, pixel, filter node and output over a dark and a 0.6 V pixel
 
-The output of pixel n is held on out during pixel n + 1 and is sampled by the ADC at 56 ns into that pixel. The figure comes from the waveform bench at typical, code 16, on the extracted core, and the plots of this page are drawn by scripts/plots.py (make plots, run at commit 2e477e0).
+The output of pixel n is held on out during pixel n + 1 and is sampled by the ADC at 56 ns into that pixel. The figure comes from the waveform bench at typical, code 16, on the extracted core, and the plots of this page are drawn by scripts/plots.py (make plots, run at commit 07954c4).
 
 Electrical characteristics
 --------------------------
 
-All figures come from the CI run (.ci/run) on a clean clone of commit 53bd592, except the string span, which comes from the core's own configuration in the same run. Typical is the typical corner, and worst is the worst over typ, slow, fast and slow_cold where the row is judged at every corner. The corners are typ (tt, typical passives, 3.3 V, 27 °C), slow (ss, wcs passives, 3.0 V, 85 °C), fast (ff, bcs passives, 3.6 V, −20 °C) and slow_cold (ss, wcs passives, 3.0 V, −20 °C).
+All figures come from the CI run (.ci/run) on a clean clone of commit 07954c4, except the string span, which comes from the core's own configuration in the same run. Typical is the typical corner, and worst is the worst over typ, slow, fast and slow_cold where the row is judged at every corner. The corners are typ (tt, typical passives, 3.3 V, 27 °C), slow (ss, wcs passives, 3.0 V, 85 °C), fast (ff, bcs passives, 3.6 V, −20 °C) and slow_cold (ss, wcs passives, 3.0 V, −20 °C).
 
 .. list-table::
    :header-rows: 1
@@ -171,21 +171,21 @@ All figures come from the CI run (.ci/run) on a clean clone of commit 53bd592, e
      - from
    * - gain after calibration, typical
      - 0.49 to 0.51 V/V
-     - 0.5040
-     - 0.5040
+     - 0.4985
+     - 0.4985
      - typ
      - extracted core
    * - gain after calibration, every corner
      - 0.49 to 0.51 V/V
-     - 0.5040
-     - 0.5007 to 0.5067
-     - slow (0.5067)
+     - 0.4985
+     - 0.4985 to 0.5058
+     - slow (0.5058)
      - extracted core
    * - gain after calibration, 8 mismatch seeds at typ and slow
      - 0.49 to 0.51 V/V
      -
-     - 0.5026 to 0.5059
-     - slow, seed 8
+     - 0.4972 to 0.5049
+     - slow, seed 5
      - extracted core
    * - calibration time
      - at most 64 pixel clocks
@@ -195,61 +195,61 @@ All figures come from the CI run (.ci/run) on a clean clone of commit 53bd592, e
      - extracted core and logic
    * - output change for a 50 mV reset shift, input-referred
      - at most 0.5 mV
-     - 0.102 mV
-     - 0.182 mV
+     - 0.125 mV
+     - 0.199 mV
      - fast
      - extracted core
    * - dark pixel after a 0.6 V pixel, input-referred
      - at most 0.6 mV (stretch 0.12 mV)
-     - 0.0026 mV
-     - 0.112 mV
-     - slow
+     - 0.014 mV
+     - 0.109 mV
+     - fast
      - extracted core
    * - integral nonlinearity, 0 to 0.6 V, endpoint
      - at most 1 % of 0.6 V
-     -
-     - 0.032 %
+     - 0.010 %
+     - 0.034 %
      - slow
      - extracted core
    * - input-referred noise at 5 MS/s, estimate from .noise
      - at most 300 uV rms (stretch 200)
      -
-     - 214 uV rms
+     - 195.9 uV rms
      - slow, 3.0 V, 85 °C
      - model on block spectra, extracted core
    * - analog power, comparator idle
      - at most 3.5 mW
-     - 2.70 mW
-     - 3.02 mW
+     - 3.16 mW
+     - 3.54 mW
      - fast (not a limit)
      - extracted core
-   * - comparator offset, 3 sigma of 30 seeds
+   * - comparator offset, mean plus 3 sigma of 30 seeds (3 sigma 0.91 mV about a mean of −0.26 mV)
      - at most 3.0 mV
-     - 2.14 mV
-     - 2.14 mV
+     - 0.655 mV
+     - 0.655 mV
      - typ
      - schematic
    * - buffer phase margin into 2 pF
      - at least 60 deg
-     - 73.0 deg
-     - 71.6 deg
+     - 73.3 deg
+     - 71.4 deg
      - fast
      - schematic
    * - model against transistors on gain, same corner and code
      - at most 1 %
-     - 0.058 %
-     - 0.104 %
-     - slow
+     - 0.091 %
+     - 0.032 to 0.096 %
+     - slow (0.096 %)
      - model against extracted core
    * - lambda at the calibrated code (own row)
      - 1.2 to 1.4
-     - 1.269
-     - 1.263 to 1.275
-     - fast (1.263)
+     - 1.250
+     - 1.250 to 1.273
+     - typ (1.250)
      - extracted core
    * - final code (own row)
      - 3 to 28
-     - 16
+     - 15
      - 5 to 25
      - fast (5)
      - extracted core
@@ -290,31 +290,31 @@ After reset the logic sets code 16 and enables the comparator. Each bit takes tw
      - lambda
      - clocks
    * - typ
-     - 0.5062
-     - 16
-     - 0.5040
-     - 1.269
+     - 0.5042
+     - 15
+     - 0.4985
+     - 1.250
      - 16
    * - slow
-     - 0.4581
+     - 0.4561
      - 25
-     - 0.5067
-     - 1.275
+     - 0.5058
+     - 1.273
      - 16
    * - fast
-     - 0.5546
+     - 0.5526
      - 5
-     - 0.5029
+     - 0.5013
      - 1.263
      - 16
    * - slow_cold
-     - 0.4641
+     - 0.4612
      - 23
-     - 0.5007
-     - 1.265
+     - 0.4997
+     - 1.264
      - 16
 
-The gain curves in the figure come from the behavioural model, whose parameters the model bench measures at each corner from short block decks (the followers' gains and output resistances, lambda per code, the clamp divider, the hold and window switches' injection and the buffer's gain and settling). The model's own search ends one or two codes below the transistors' search (14, 23, 4 and 22), because the comparator decides on the stored dark level and its own offset. At that code the bench runs the transistor chain with the extracted core, and the model's gain is within 0.037 % to 0.104 % of it. The untrimmed output offset is not trimmed and not binding. It is −9.4 to −20.2 mV at code 25 over the four corners.
+The gain curves in the figure come from the behavioural model, whose parameters the model bench measures at each corner from short block decks (the followers' gains and output resistances, lambda per code, the clamp divider, the hold and window switches' injection and the buffer's gain and settling). The model's own search ends on 15, 24, 4 and 23 at typ, slow, fast and slow_cold, at most one code below the transistors' search, because the comparator decides on the stored dark level and its own offset. At that code the bench runs the transistor chain with the extracted core, and the model's gain is within 0.032 % to 0.096 % of it. The untrimmed output offset is not trimmed and not binding. It is −9.4 to −20.1 mV at code 25 over the four corners.
 
 Noise
 -----
@@ -324,27 +324,27 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so each
 .. image:: lambda_sweep.png
    :alt: noise against lambda and pixel rate
 
-.. list-table:: Noise terms at slow, 3.0 V, 85 °C, code 22, lambda 1.195, input-referred (CI run)
+.. list-table:: Noise terms at slow, 3.0 V, 85 °C, code 23, lambda 1.225, input-referred (CI run)
    :header-rows: 1
 
    * - source
      - uV rms
    * - filter resistor and switches, 2kT/Cf over both phases
-     - 96.9
+     - 95.7
    * - input follower through the reset-RC window
-     - 52.7
+     - 52.8
    * - PMOS follower, both samples
-     - 99.2
+     - 92.7
    * - clamp, kT/C
      - 47.2
    * - hold, kT/C
      - 70.5
    * - buffer into the ADC load
-     - 128.7
+     - 103.2
    * - total
-     - 214.0
+     - 195.9
 
-The figure meets the 300 uV row and misses the 200 uV stretch row. The model's sweep at the same corner and its own code (23, lambda 1.244) gives 208 uV at 5 MS/s, 235 uV at lambda 1.0 and 195 uV at lambda 1.9, and grows from 207 to 213 uV over 1 to 10 MS/s, since only the input follower's windowed noise depends on the rate (make lambda-sweep at commit 2e477e0).
+The figure meets the 300 uV row and the 200 uV stretch row. The PMOS follower's term holds the thermal noise of the clamp and hold switches, which are closed while it is read, and the same noise is in the clamp and hold kT/C terms, so the estimate errs high (the hold switch gives about 51 uV of the follower term). The model's sweep at the same corner and its own code (24, lambda 1.273) gives 187 uV at 5 MS/s, 212 uV at lambda 1.0 and 161 uV at lambda 1.9, and grows from 183 to 193 uV over 1 to 10 MS/s, since only the input follower's windowed noise depends on the rate (make lambda-sweep at commit 07954c4).
 
 Device voltages
 ---------------
@@ -372,17 +372,17 @@ The kit rates its hv devices at 3.3 V. At the fast corner the supply is 3.6 V, a
    * - slow
      - 3.0 V
      - 3.08 V
-     - 3.11 V
-     - 3.11 V
+     - 3.08 V
+     - 3.08 V
 
-At 3.6 V the switch drivers, level shifters and switches that swing between the rails see the full supply plus the edge overshoot, 0.36 V above the kit's 3.3 V rating. The largest is in a driver of the lowpass switches (xdut.xcore.x163 in the extracted netlist). At ss, 3.6 V and −20 °C the largest gate-drain voltage was 3.86 V (crossings run). The specification's supply range reaches 3.6 V, so these devices run above their rating at the top of it, and no lifetime figure is claimed.
+At 3.6 V the switch drivers, level shifters and switches that swing between the rails see the full supply plus the edge overshoot, 0.36 V above the kit's 3.3 V rating. The largest is in a driver of the lowpass switches (xdut.xcore.x163 in the extracted netlist). At ss, 3.6 V and −20 °C the largest gate-drain voltage was 3.87 V (crossings run). The specification's supply range reaches 3.6 V, so these devices run above their rating at the top of it, and no lifetime figure is claimed.
 
 Crossings
 ---------
 
 Each block's shortest bench was run once outside CI at the crossings of the supply, temperature and passive ranges that the four corners leave out. The crossings record (doc/crossings.md, generated by make crossings) holds the run and every figure.
 
-Every block kept working at every crossing, and every row was met there except the buffer's own noise budget at 3.0 V and 85 °C with bcs passives. The run was made with make crossings at commit d9470f1, the core extracted and the other blocks on their schematics.
+Every block kept working at every crossing, and every row was met there except the power row at 3.6 V with ff devices, where the channel draws 3.54 mW against 3.5 mW. The specification states power at the typical corner, and CI judges it there (3.16 mW). The run was made with make crossings at commit 56ab5f3, the core extracted and the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -396,47 +396,47 @@ Every block kept working at every crossing, and every row was met there except t
      - INL
      - buffer 2 gamma
    * - ss, wcs, 3.6 V, −20 °C
-     - 22
-     - 0.4984
-     - 1.248
-     - 0.432 mV
-     - 0.036 mV
-     - 0.050 %
-     - 2.38
+     - 23
+     - 0.5038
+     - 1.281
+     - 0.452 mV
+     - 0.035 mV
+     - 0.052 %
+     - 1.57
    * - ff, bcs, 3.0 V, 85 °C
      - 7
-     - 0.5056
+     - 0.5039
      - 1.271
-     - 0.203 mV
-     - 0.054 mV
-     - 0.060 %
-     - 2.80 (over 2.8)
+     - 0.187 mV
+     - 0.009 mV
+     - 0.062 %
+     - 1.97
    * - ff, bcs, 3.6 V, 85 °C
-     - 6
-     - 0.5028
-     - 1.254
-     - 0.183 mV
-     - 0.058 mV
-     - 0.053 %
-     - 2.79
+     - 7
+     - 0.5055
+     - 1.277
+     - 0.190 mV
+     - 0.050 mV
+     - 0.052 %
+     - 1.97
    * - ss, bcs, 3.0 V, 85 °C
      - 7
-     - 0.5028
-     - 1.263
-     - 0.201 mV
-     - 0.058 mV
-     - 0.048 %
-     - 2.86 (over 2.8)
+     - 0.5014
+     - 1.262
+     - 0.198 mV
+     - 0.001 mV
+     - 0.052 %
+     - 2.00
    * - ff, wcs, 3.6 V, −20 °C
      - 22
-     - 0.5014
-     - 1.258
-     - 0.207 mV
-     - 0.021 mV
-     - 0.023 %
-     - 2.32
+     - 0.5003
+     - 1.257
+     - 0.218 mV
+     - 0.001 mV
+     - 0.022 %
+     - 1.53
 
-Calibration took 16 pixel clocks at every crossing. The buffer's phase margin was 71.6 to 74.2 deg and its settling residual at most 4.0 uV. The first cut of the bypass switches missed the reset rejection at ss, wcs, 3.6 V and −20 °C (0.66 mV), which led to the present bias and switch sizes. The buffer's noise budget is a design target of this work and not a row of the specification, and the channel's noise row holds with margin. It stays listed as open.
+Calibration took 16 pixel clocks at every crossing. The buffer's phase margin was 72.3 to 74.1 deg and its settling residual at most 2.8 uV. The first cut of the bypass switches missed the reset rejection at ss, wcs, 3.6 V and −20 °C (0.66 mV), which led to the present bias and switch sizes. The buffer's own noise budget (2 gamma at most 2.8) missed at 3.0 V and 85 °C with bcs passives before the buffer took 3 pF of its own load, and now holds at 2.00 or less.
 
 Layout
 ------

@@ -70,3 +70,5 @@ What is left is almost all the latch's own offset, about 4.1 mV sigma at its inp
 The preamplifier is still not fully settled when the storage switches open. On the nominal circuit, ea minus eb at the end of auto-zero differs by about 7 mV between the first frame, which starts from the operating point, and a frame that follows a decision. Every frame of the bench follows a decision, as does every bit of the calibration after the first, so this moves the mean trip rather than the spread. The first bit follows the settling pixels, so its trip can differ from that of the later bits by about 7 mV over the gain to ea, a few tenths of a millivolt. That shift was estimated, not measured. It also lets a decision within a few tens of microvolts of the trip depend on the frames before it. On sample 20 the same 301.0 mV step gave 0 in the coarse staircase and 1 in the fine one, which then found no flip, and the row was not measured. The fine staircase of the bench therefore starts and ends one 0.1 mV step outside the coarse bracket.
 
 The spread at slow, fast and slow_cold was not run with mismatch, only the nominal trip, and the calibration was not run at slow.
+
+In the CI run on a clean clone of commit 07954c4, the 30 samples at typical spanned −1.17 to 0.66 mV as mean ∓ 3 sigma (3 sigma 0.91 mV about a mean of −0.26 mV), and signoff judged the row on 0.655 mV. The earlier 2.14 mV was signoff's figure of the same kind, mean plus 3 sigma, with 3 sigma 1.74 mV about a mean of 0.40 mV. The calibration at slow ended on code 25 in that run, as before.

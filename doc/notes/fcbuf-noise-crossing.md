@@ -23,4 +23,4 @@ Single signoff sim runs of the buffer benches on the schematic of the final step
 | ff_bcs_lo_hot | 1.97 | | | |
 | ss_wcs_hi_cold | | | | 43.0 uV |
 
-The buffer's entry in the chain's noise at slow is 103 uV, and the buffer draws about 140 uA more than the 1 pF design. The start-up residual at slow_cold grew from 50 uV to 74 uV against the 100 uV row. Its cause was not split out.
+The buffer's entry in the chain's noise at slow is 103 uV, and the buffer draws about 140 uA more than the 1 pF design. The start-up residual at slow_cold grew from 50 uV to 74 uV against the 100 uV row. Its cause was not split out. With the PMOS follower's new bias lines in place as well, the CI run on a clean clone of commit 07954c4 gave a start-up residual of at most 10.1 uV (slow) and 2 gamma of at most 1.87 (fast), and the crossings run at the same commit 1.57 to 2.00.

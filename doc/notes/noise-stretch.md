@@ -19,6 +19,6 @@ Every figure below comes from single runs of the noise command at slow (`signoff
 The buffer's steps are described in the note on buffer noise at 3.0 V, 85 C, and the follower's in the note on the PMOS follower's source degeneration.
 
 ## Fix
-Attempts 2 and 3 together are the design. The power at typical rises by about 0.5 mW, within the specification's 3.5 mW.
+Attempts 2 and 3 together are the design. The CI run on a clean clone of commit 07954c4 gave 195.9 uV at slow, code 23, lambda 1.225. The power at typical rose from 2.70 mW to 3.16 mW in the same run, within the specification's 3.5 mW. At 3.6 V with ff devices it is 3.54 mW, where the specification gives no limit.
 
 The per-device split made for attempt 2 shows that the noise command reads the clamp and hold samples with their switches closed, so the switches' thermal noise appears in the follower term as well as in the kT/C terms. The hold switch alone gives 51.5 uV of the follower term at code 22. The estimate therefore counts that noise twice and errs high. The command was not changed.
