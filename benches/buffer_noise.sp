@@ -3,7 +3,7 @@ fcbuf output noise in unity feedback into its 3 pF, from the bias cell, input he
 .include $ROOT/build/xschem/sh.spice
 .include $ROOT/build/xschem/fcbuf.spice
 
-.param vdd=3.3 vddd=1.2
+.param vdd=3.3 vddd=1.2 vdrv=3.1
 .option method=gear reltol=1e-4 rshunt=1e13
 
 vdd vdda 0 {vdd}
@@ -18,7 +18,8 @@ vshr shr 0 0
 vsrc src 0 dc 1.25 ac 1
 rsrc src cl_out 1k noisy=0
 rhold hold src 1g noisy=0
-xsh cl_out hold shr sh vcl vdda 0 sh
+vdrv vdrv 0 {vdrv}
+xsh cl_out hold shr sh vcl vdrv 0 sh
 
 xbuf hold out out ibuf vdda 0 fcbuf
 cadc out 0 2p

@@ -5,7 +5,7 @@ fcbuf start-up from zero supplies and settling of the held output into the ADC l
 .include $ROOT/build/xschem/sh.spice
 .include $ROOT/build/xschem/fcbuf.spice
 
-.param vdd=3.3 vddd=1.2
+.param vdd=3.3 vddd=1.2 vdrv=3.1
 .option method=gear reltol=1e-4 rshunt=1e13
 
 * pixel content: 0.6 V in pixel `bright`, dark otherwise; pixel n runs from n*200 ns
@@ -19,6 +19,13 @@ iref vdda iref pwl(0 0 1u 20u)
 vcl_src vcl_s 0 pwl(0 0 1u 1.4)
 rcl vcl_s vcl 10
 ccl vcl 0 1n
+vdrv_src vdrv_s 0 pwl(0 0 1u {vdrv})
+rdrv vdrv_s vdrv 10
+cdrv vdrv 0 1n
+
+* the follower's bias filter is bypassed until the logic's reset is released at 1.1 us
+vbyp byp_s 0 pwl(0 0 1.1u 0 1.101u {vdrv})
+rbyp byp_s byp 200
 
 * filter node as the reset RC leaves it at lambda 1.3: reset, charge, hold, in both phases.
 * It stands in for the front end, so the held level rises with the supply during the ramp.
@@ -34,20 +41,20 @@ bfilter filter_s 0 v = phase(time) < 8n ? held(sfn(time - 200n))*exp(-phase(time
 rfilter filter_s lpf_out 100
 cfilter lpf_out 0 2p
 
-* clamp and hold clocks, 0.5 ns edges through 200 Ohm; shr and sh stop after pixel 12, so its sample stays held
-vclamp cl_s 0 pulse({vdd} 0 97.5n 0.5n 0.5n 102n 200n)
+* clamp and hold clocks, 0 to vdrv with 1 ns edges through 200 Ohm; shr and sh stop after pixel 12, so its sample stays held
+vclamp cl_s 0 pulse({vdrv} 0 97.25n 1n 1n 101.5n 200n)
 rclamp cl_s cl 200
-vshr shr_p 0 pulse(0 {vdd} 60n 0.5n 0.5n 9.5n 200n)
+vshr shr_p 0 pulse(0 {vdrv} 59.75n 1n 1n 9n 200n)
 bshr shr_s 0 v = time < 2650n ? v(shr_p) : 0
 rshr shr_s shr 200
-vsh sh_p 0 pulse(0 {vdd} 72n 0.5n 0.5n 125.5n 200n)
+vsh sh_p 0 pulse(0 {vdrv} 71.75n 1n 1n 125n 200n)
 bsh sh_s 0 v = time < 2650n ? v(sh_p) : 0
 rsh sh_s sh 200
 
 xbias iref vbnc vbp ibuf icomp vdda 0 bias
-xsfp lpf_out cl_in vbp vdda 0 sfp
-xclamp cl_in cl_out cl vcl vdda 0 clamp
-xsh cl_out hold shr sh vcl vdda 0 sh
+xsfp lpf_out cl_in vbp byp vdda 0 sfp
+xclamp cl_in cl_out cl vcl vdrv 0 clamp
+xsh cl_out hold shr sh vcl vdrv 0 sh
 xbuf hold out out ibuf vddbuf 0 fcbuf
 cadc out 0 2p
 
@@ -58,7 +65,7 @@ save v(out) v(hold) i(vddbuf)
 tran 0.1n 3200n 0 0.5n
 let error = v(out) - v(hold)
 
-* start-up: the buffer's error at the sample of pixel 8, the first calibration pixel, against pixel 10
+* start-up: the buffer's error at the sample of pixel 8, 400 ns before the calibration's first sample, against pixel 10
 let startup_8 = 1
 let startup_10 = -1
 meas tran startup_8 find error at=1856n > /dev/null

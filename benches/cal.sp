@@ -2,31 +2,38 @@ urbcds start-up calibration: supplies from zero, the search through d_cosim, gai
 .include $ROOT/benches/include/channel.sp
 .include $ROOT/benches/include/lambda.sp
 
-.param vdd=3.3 vddd=1.2
+.param vdd=3.3 vddd=1.2 vdrv=3.1
 * 10 TOhm on every node lets the operating point converge at the fast corner, -20 C
 .option method=gear reltol=1e-4 rshunt=1e13
 * klu shortens the run on the extracted core; the noise decks keep the default solver, since klu breaks .noise
 .option klu
 
-* supplies ramp from zero over 1 us; vcl and vcal are the array's shared reference rails
+* supplies ramp from zero over 1 us; vcl and vcal are the array's shared reference rails,
+* and the comparator's reference leaves the clamp rail's source on a line of its own
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 iref vdda iref 20u
+vdrv_src vdrv_s 0 pwl(0 0 1u {vdrv})
+rdrv vdrv_s vdrv 10
+cdrv vdrv 0 1n
 vcl_src vcl_s 0 pwl(0 0 1u 1.4)
 rcl vcl_s vcl 10
 ccl vcl 0 1n
+rref vcl_s vref 10
+cref vref 0 1n
 vcal_src vcal_s 0 pwl(0 0 1u 1.1)
 rcal vcal_s vcal 10
 ccal vcal 0 1n
 
-* pixel clock and reset of the logic; pixel 1 starts at the first edge after release, at 1.6 us
+* pixel clock and reset of the logic, released half a clock after the end of the ramp, away from an edge;
+* the follower's bias filter is bypassed until then, and pixel 1 starts at the first edge after release, at 1.2 us
 vclk clk 0 pulse(0 {vddd} 0 0.5n 0.5n 99.5n 200n)
-vrst rst_n 0 pwl(0 0 1.5u 0 1.5005u {vddd})
+vrst rst_n 0 pwl(0 0 1.1u 0 1.1005u {vddd})
 
 .include $ROOT/benches/include/clocks.sp
 
 * bench pixel: a 0.6 V step from 82 to 180 ns in every pixel the logic marks as a test pixel,
-* and in pixel 19 after the search for the trimmed gain
+* and in pixel 21 after the search for the trimmed gain
 vwin win 0 pulse(0 1 82n 0.5n 0.5n 97.5n 200n)
 vbench bsig 0 pwl(0 0 5282n 0 5282.5n 1 5380n 1 5380.5n 0)
 bpix pix_s 0 v = 2.4 - 0.6*(v(test)/{vddd})*v(win) - 0.6*v(bsig)
@@ -48,7 +55,7 @@ rcode0 code0_l code0 200
 rtest test_l test 200
 ren en_l en 200
 
-xdut pix out fr fi cl shr sh strobe az vcl vcal iref code4 code3 code2 code1 code0 test en cmp vdda vddd 0 urbcds
+xdut pix out fr fi cl shr sh strobe az vcl vref vcal iref code4 code3 code2 code1 code0 test en cmp rst_n vdda vdrv vddd 0 urbcds
 cadc out 0 2p
 cdone done 0 10f
 

@@ -1,7 +1,7 @@
 urbcds chain at code 25: gain, crosstalk, reset rejection, power
 .include $ROOT/benches/include/channel.sp
 
-.param vdd=3.3 vddd=1.2
+.param vdd=3.3 vddd=1.2 vdrv=3.1
 * 10 TOhm on every node lets the operating point converge at the fast corner, -20 C
 * reltol=1e-5 because the rows compare held outputs to 0.01 mV, and at 1e-4 the time steps alone move them by 0.05 mV
 .option method=gear reltol=1e-5 rshunt=1e13
@@ -16,12 +16,12 @@ cpix pix 0 0.5p
 .include $ROOT/benches/include/static_inputs.sp
 .include $ROOT/benches/include/code25.sp
 
-xdut pix out fr fi cl shr sh strobe az vcl vcal iref code4 code3 code2 code1 code0 test en cmp vdda vddd 0 urbcds
+xdut pix out fr fi cl shr sh strobe az vcl vref vcal iref code4 code3 code2 code1 code0 test en cmp rst_n vdda vdrv vddd 0 urbcds
 cadc out 0 2p
 ccmp cmp 0 10f
 
 .tran 0.2n 2660n
-.save v(out) v(pix) v(vcl) i(vdda)
+.save v(out) v(pix) v(vcl) i(vdda) i(vdrv_src)
 
 .include $ROOT/benches/include/chain_meas.sp
 .include $ROOT/build/overstress/probes.sp

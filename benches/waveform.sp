@@ -1,7 +1,7 @@
 urbcds waveforms for the datasheet: a dark pixel, then a 0.6 V pixel, at the typical calibrated code
 .include $ROOT/benches/include/channel.sp
 
-.param vdd=3.3 vddd=1.2
+.param vdd=3.3 vddd=1.2 vdrv=3.1
 .option method=gear reltol=1e-5 rshunt=1e13
 
 * pixel 6 dark, pixel 7 at 0.6 V
@@ -12,7 +12,7 @@ cpix pix 0 0.5p
 .include $ROOT/benches/include/static_inputs.sp
 .include $ROOT/benches/include/code_typ.sp
 
-xdut pix out fr fi cl shr sh strobe az vcl vcal iref code4 code3 code2 code1 code0 test en cmp vdda vddd 0 urbcds
+xdut pix out fr fi cl shr sh strobe az vcl vref vcal iref code4 code3 code2 code1 code0 test en cmp rst_n vdda vdrv vddd 0 urbcds
 cadc out 0 2p
 ccmp cmp 0 10f
 

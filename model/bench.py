@@ -32,6 +32,9 @@ HELD_AT = 97e-9
 
 RAILS = """vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
+vdrv_src vdrv_s 0 {{vdrv}}
+rdrv vdrv_s vdrv 10
+cdrv vdrv 0 1n
 vcl_src vcl_s 0 {vcl}
 rcl vcl_s vcl 10
 ccl vcl 0 1n
@@ -64,7 +67,7 @@ FILTER = """filter deck of the urbcds model
 {rails}
 .include {root}/benches/include/clocks.sp
 vclamp_open clamp_open 0 0
-vhold_closed hold_closed 0 {{vdd}}
+vhold_closed hold_closed 0 {{vdrv}}
 {instances}
 .tran 0.1n 98n
 {measures}
@@ -77,9 +80,9 @@ rpix{k} pix_s{k} pix{k} 5k
 cpix{k} pix{k} 0 0.5p
 xbias{k} iref{k} vbnc{k} vbp{k} ibuf{k} icomp{k} vdda 0 bias
 xsfn{k} pix{k} lpf_in{k} iref{k} vbnc{k} vdda 0 sfn
-xcore{k} lpf_in{k} lpf_out{k} cl_in{k} cl_out{k} fr{k} fi{k} clamp_open {pins} vcl vdda vddd 0 core
-xsfp{k} lpf_out{k} cl_in{k} vbp{k} vdda 0 sfp
-xsh{k} cl_out{k} hold{k} 0 hold_closed vcl vdda 0 sh
+xcore{k} lpf_in{k} lpf_out{k} cl_in{k} cl_out{k} fr{k} fi{k} clamp_open {pins} vcl vdrv vddd 0 core
+xsfp{k} lpf_out{k} cl_in{k} vbp{k} vdrv vdda 0 sfp
+xsh{k} cl_out{k} hold{k} 0 hold_closed vcl vdrv 0 sh
 {taps}
 .ic v(cl_out{k})={vcl} v(hold{k})={vcl}
 """
@@ -150,20 +153,20 @@ cpz pz 0 0.5p
 xsfnz pz sfn_z iref vbnc vdda 0 sfn
 isfnz 0 sfn_z dc 0 ac 1
 vfz fz 0 {held_dark}
-xsfpz fz sfp_z vbp vdda 0 sfp
+xsfpz fz sfp_z vbp vdrv vdda 0 sfp
 isfpz 0 sfp_z dc 0 ac 1
 {buffers}
 * the PMOS follower into the clamp and hold as in each sample; the floating nodes get a noiseless bias path
 irefn vdda irefn 20u
 xbiasn irefn vbncn vbpn ibufn icompn vdda 0 bias
 vfn fn 0 {held_dark}
-xsfpn fn cln_in vbpn vdda 0 sfp
+xsfpn fn cln_in vbpn vdrv vdda 0 sfp
 vlpfn lpfn_in 0 {string_level}
-xcoren lpfn_in lpfn_out cln_in cln_out vdda 0 cln 0 0 0 0 0 vcl vdda vddd 0 core
+xcoren lpfn_in lpfn_out cln_in cln_out vdrv 0 cln 0 0 0 0 0 vcl vdrv vddd 0 core
 vcln cln 0 0
-vshn shn 0 {{vdd}}
+vshn shn 0 {{vdrv}}
 vshrn shrn 0 0
-xshn cln_out holdn shrn shn vcl vdda 0 sh
+xshn cln_out holdn shrn shn vcl vdrv 0 sh
 xbufn holdn outn outn ibufn vdda 0 fcbuf
 cadcn outn 0 2p
 rcln cln_out vcl 1g noisy=0
@@ -192,7 +195,7 @@ alter vfn acmag=1
 noise v(holdn) vfn dec 40 1k 10g
 setplot previous
 wrdata sig.txt onoise_spectrum
-alter vcln dc={vdd}
+alter vcln dc={vdrv}
 noise v(cln_in, cln_out) vfn dec 40 1k 10g
 setplot previous
 wrdata ref.txt onoise_spectrum
@@ -209,13 +212,13 @@ cadc_{name} out_{name} 0 2p
 """
 
 
-def static_deck(header, netlist, vdd, held_dark):
+def static_deck(header, netlist, vdrv, held_dark):
     test_step = channel.REFERENCE_STEP
     buffers = "".join(BUFFER.format(name=name, level=level) for name, level in (("d", VCL), ("s", VCL - test_step)))
     captest, capprint = noise.capacitor_test(noise.capacitors(netlist.read_text()))
     return STATIC.format(header=header, netlist=netlist, rails=RAILS, dark=DARK, signal=SIGNAL, held_dark=held_dark,
                          string_level=STRING_LEVEL, buffers=buffers, captest=captest,
-                         capprint=capprint, vdd=vdd)
+                         capprint=capprint, vdrv=vdrv)
 
 
 def printed(text, name):
@@ -250,10 +253,10 @@ HOLD = """hold deck of the urbcds model
 HOLD_INSTANCE = """iref{k} vdda iref{k} 20u
 xbias{k} iref{k} vbnc{k} vbp{k} ibuf{k} icomp{k} vdda 0 bias
 vf{k} f{k} 0 {drive}
-xsfp{k} f{k} cl_in{k} vbp{k} vdda 0 sfp
+xsfp{k} f{k} cl_in{k} vbp{k} vdrv vdda 0 sfp
 vlpf{k} lpf_in{k} 0 {string_level}
-xcore{k} lpf_in{k} lpf_out{k} cl_in{k} cl_out{k} vdda 0 cl{k} 0 0 0 0 0 vcl vdda vddd 0 core
-xsh{k} cl_out{k} hold{k} shr{k} sh{k} vcl vdda 0 sh
+xcore{k} lpf_in{k} lpf_out{k} cl_in{k} cl_out{k} vdrv 0 cl{k} 0 0 0 0 0 vcl vdrv vddd 0 core
+xsh{k} cl_out{k} hold{k} shr{k} sh{k} vcl vdrv 0 sh
 xbuf{k} hold{k} out{k} out{k} ibuf{k} vdda 0 fcbuf
 cadc{k} out{k} 0 2p
 {taps}
@@ -315,7 +318,7 @@ def chain_deck(header, netlist, code):
 
 # parameters from the three decks
 
-def measure(folder, header, netlist, corner, temp, vdd):
+def measure(folder, header, netlist, corner, temp, vdrv):
     filtered = noise.run(filter_deck(header, netlist), folder, "filter", LABEL)
     rows = {}
     for k, (code, name, _) in enumerate(filter_instances()):
@@ -323,7 +326,7 @@ def measure(folder, header, netlist, corner, temp, vdd):
     middle_dark, middle_signal = rows[MIDDLE_CODE, "dark"], rows[MIDDLE_CODE, "signal"]
 
     held_dark, held_signal = middle_dark[3], middle_signal[3]
-    text = noise.run(static_deck(header, netlist, vdd, held_dark), folder, "static", LABEL)
+    text = noise.run(static_deck(header, netlist, vdrv, held_dark), folder, "static", LABEL)
     level_dark, level_signal = printed(text, "v(sfn_d)"), printed(text, "v(sfn_s)")
     values = {
         "generator": "python3 -m model.bench",
@@ -384,12 +387,12 @@ def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     try:
         folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        corner, temp, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+        corner, temp, vdrv = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDRV"])
     except KeyError as missing:
         sys.exit(f"{LABEL}: {missing} is not set; run it through signoff sim")
 
     path = folder / "parameters.json"
-    parameters.write(path, measure(folder, header, netlist, corner, temp, vdd))
+    parameters.write(path, measure(folder, header, netlist, corner, temp, vdrv))
     values = parameters.read(path)
     code = channel.search(values)
     model_gain = channel.gain(code, values)

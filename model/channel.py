@@ -125,7 +125,9 @@ def search(values):
     """The start-up trim's search: the largest code whose 0.6 V step gives no more than the 0.3 V reference.
 
     Gain rises with code, so bit by bit from the top a trial code is kept when its step stays at or under
-    the reference, as the calibration logic decides.
+    the reference, as the calibration logic decides. The logic sets each trial code 100 ns before the bit's
+    dark pixel and compares that pixel with the test pixel after it, so both run on the settled trial code
+    and the step compared is the trial code's own gain times the test step.
     """
     code = 0
     for bit in reversed(range(5)):

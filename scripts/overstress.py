@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the probes that record the largest |VGS|, |VGD| and |VDS| of every transistor in the chain bench."""
+"""Write the probes that record the largest |VGS|, |VGD| and |VDS| of every transistor, and the larger of the first two as the gate voltage, in the chain bench."""
 
 import argparse
 import os
@@ -182,8 +182,12 @@ def probes(devices, vectors=()):
         for figure in ("vgs", "vgd", "vds"):
             lines += [f"if device_{figure} > {figure}_max_v", f"  let {figure}_max_v = device_{figure}",
                       f"  set {figure}_max_at = {name}", "end"]
-    lines += ["print vgs_max_v vgd_max_v vds_max_v"]
-    lines += [f"echo {figure}_max_at ${figure}_max_at" for figure in ("vgs", "vgd", "vds")]
+
+    # the gate's rating holds against both terminals, so its figure is the larger of the two
+    lines += ["let gate_max_v = vgs_max_v", "set gate_max_at = $vgs_max_at",
+              "if vgd_max_v > vgs_max_v", "  let gate_max_v = vgd_max_v", "  set gate_max_at = $vgd_max_at", "end"]
+    lines += ["print gate_max_v vgs_max_v vgd_max_v vds_max_v"]
+    lines += [f"echo {figure}_max_at ${figure}_max_at" for figure in ("gate", "vgs", "vgd", "vds")]
     lines += ["quit", ".endc"]
     return "\n".join(lines) + "\n"
 

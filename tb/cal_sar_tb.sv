@@ -12,9 +12,14 @@ module cal_sar_tb;
 
     // schedule of the search, in pixel clocks after reset
     localparam int FIRST_EN = 1;
-    localparam int LAST_EN = 15;
-    localparam int DONE_PIXEL = 16;
-    int test_pixels[5] = '{6, 8, 10, 12, 14};
+    localparam int LAST_EN = 19;
+    localparam int DONE_PIXEL = 20;
+    int test_pixels[5] = '{6, 9, 12, 15, 18};
+
+    // a pixel whose reference phase starts less than SETTLE_NS after a code change reads its step small,
+    // as the filter node is still moving
+    localparam real SETTLE_NS = 50.0;
+    localparam real SETTLE_ERROR = 4.0e-3;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -23,6 +28,11 @@ module cal_sar_tb;
     logic       test;
     logic       en;
     logic       done;
+
+    realtime last_change = 0;
+
+    always @(code)
+        last_change = $realtime;
 
     int failures = 0;
     int curves = 0;
@@ -80,6 +90,10 @@ module cal_sar_tb;
         logic [4:0] trial;
         logic trial_enabled;
         bit strobe;
+        bit settled;
+        bit dark_settled;
+        bit trial_clean;
+        logic [4:0] dark_code;
 
         expected = best_code(gain16, slope, offset);
         ends_on[expected] = 1'b1;
@@ -95,6 +109,9 @@ module cal_sar_tb;
         trial = 'x;
         trial_enabled = 1'b0;
         strobe = 1'b0;
+        trial_clean = 1'b0;
+        dark_settled = 1'b0;
+        dark_code = 'x;
 
         cmp = 1'bx;
         rst_n = 1'b0;
@@ -122,16 +139,21 @@ module cal_sar_tb;
                 wrong_code = code;
             end
 
-            // the comparator answers in the pixel after the test pixel, and is unknown otherwise
+            // the comparator answers in the pixel after the test pixel, and is unknown otherwise;
+            // its step reads small when the dark and test pixels ran on different or unsettled codes
             if (strobe && trial_enabled && !$isunknown(trial))
-                cmp = accepts(gain16, slope, offset, trial);
+                cmp = accepts(gain16, slope, offset - (trial_clean ? 0.0 : SETTLE_ERROR), trial);
             else
                 cmp = 1'bx;
+            settled = $realtime - last_change >= SETTLE_NS + PIXEL_NS / 4;
             strobe = test === 1'b1;
             if (strobe) begin
                 trial = code;
                 trial_enabled = en === 1'b1;
+                trial_clean = settled && dark_settled && code === dark_code;
             end
+            dark_code = code;
+            dark_settled = settled;
 
             if (pixel > 0)
                 #(PIXEL_NS / 4) clk = 1'b0;

@@ -18,7 +18,7 @@ def measure(tmp_path, stimulus, measures, values, name="case"):
 
 def chain(tmp_path, **changes):
     values = dict(dark_a=1.4, sig=1.1, dark_b=1.4001, dark_up=1.4002, sig_up=1.1003, dark_down=1.3999, sig_down=1.0996,
-                  supply_current=1e-3) | changes
+                  supply_current=1e-3, vdrv=3.1, drive_current=100e-6, drive_peak=100e-6) | changes
     return measure(tmp_path, "chain_measures.sp", "chain_meas.sp", values)
 
 
@@ -30,7 +30,14 @@ def test_chain_figures_have_known_answers(tmp_path):
     assert found["shift_sig_mv"] == pytest.approx(0.8, rel=1e-3)
     assert found["reset_shift_mv"] == pytest.approx(0.8, rel=1e-3)
     assert found["offset_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert found["power_mw"] == pytest.approx(3.3, rel=1e-3)
+    assert found["power_mw"] == pytest.approx(3.3 + 0.31, rel=1e-3)
+    assert found["vdrv_ua"] == pytest.approx(100, rel=1e-3)
+    assert found["vdrv_min_ua"] == pytest.approx(100, rel=1e-3)
+
+
+def test_drive_rail_minimum_catches_a_returned_current(tmp_path):
+    assert chain(tmp_path, drive_peak=-20e-6)["vdrv_min_ua"] == pytest.approx(-20, rel=1e-3)
+    assert chain(tmp_path, drive_peak=300e-6)["vdrv_min_ua"] == pytest.approx(100, rel=1e-3)
 
 
 def test_reset_shift_takes_the_worst_in_either_order(tmp_path):
@@ -67,8 +74,8 @@ def test_inl_finds_the_worst_step_either_way(tmp_path):
 
 
 def cal(tmp_path, **changes):
-    values = dict(before_dark=1.4, before_test=1.118, after_dark=1.41, after_test=1.11, t_done=4600.7e-9,
-                  bit4=1, bit3=0, bit2=1, bit1=1, bit0=0, vddd=1.2) | changes
+    values = dict(before_dark=1.4, before_test=1.118, after_dark=1.41, after_test=1.11, t_done=5000.7e-9,
+                  bit4=1, bit3=0, bit2=1, bit1=1, bit0=0, vddd=1.2, dark=1.405, s3=0.301, s2=0.2995, s1=0.3004, s0=0.2992) | changes
     return measure(tmp_path, "cal_measures.sp", "cal_meas.sp", values)
 
 
@@ -77,7 +84,14 @@ def test_calibration_figures_have_known_answers(tmp_path):
     assert found["gain_before"] == pytest.approx(0.47, rel=1e-4)
     assert found["gain_after"] == pytest.approx(0.5, rel=1e-4)
     assert found["code"] == 22
-    assert found["cal_clocks"] == 16
+    assert found["cal_clocks"] == 20
+
+
+def test_each_bit_reads_its_own_step(tmp_path):
+    found = cal(tmp_path)
+    assert found["step_b4_mv"] == pytest.approx(287.0, rel=1e-4)
+    for bit, step in ((3, 301.0), (2, 299.5), (1, 300.4), (0, 299.2)):
+        assert found[f"step_b{bit}_mv"] == pytest.approx(step, rel=1e-4)
 
 
 def test_calibration_code_reads_every_bit_in_its_place(tmp_path):

@@ -46,3 +46,17 @@ def test_unrecorded_transistor_fails_the_run(tmp_path):
     with pytest.raises(RuntimeError):
         run(tmp_path, devices + [("xdut.xthird.xmn", "n.xdut.xthird.xmn.nsg13_hv_nmos")])
     assert "no vgs or vds recorded for xdut.xthird.xmn" in (tmp_path / "run" / "run.log").read_text()
+
+
+@pytest.mark.parametrize("vg, vd, device, order", [(3.0, 2.5, "xmg", 1), (2.0, 3.1, "xmd", 1), (3.0, 2.5, "xmg", -1),
+                                                   (2.0, 3.1, "xmd", -1)])
+def test_gate_figure_is_the_larger_of_vgs_and_vgd(tmp_path, vg, vd, device, order):
+    deck = CASES / "overstress_gate.sp"
+    devices = overstress.hierarchy([deck], deck, "xdut")[::order]
+    probes = tmp_path / "probes.sp"
+    probes.write_text(overstress.probes(devices))
+    case = tmp_path / "case.sp"
+    case.write_text(f"overstress gate case\n.param vg={vg} vd={vd}\n.include {deck}\n.include {probes}\n.end\n")
+    text = simulate(case, tmp_path / "run", models=True)
+    assert float(re.search(r"(?m)^gate_max_v = (\S+)", text)[1]) == pytest.approx(max(vg, vd), abs=0.02)
+    assert re.search(rf"(?m)^gate_max_at xdut\.{device}$", text)

@@ -34,17 +34,18 @@ C {devices/lab_pin.sym} 420 70 0 1 {name=p17 lab=vbnc}
 C {devices/lab_pin.sym} 380 100 0 0 {name=p18 lab=vbnc}
 C {devices/lab_pin.sym} 420 130 0 1 {name=p19 lab=vssa}
 C {devices/lab_pin.sym} 420 100 0 1 {name=p20 lab=vssa}
-T {10 uA each to the buffer and the comparator} 600 -300 0 0 0.2 0.2 {}
+T {10 uA to the buffer} 600 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MB6 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=p21 lab=vdda}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=p22 lab=vbpm}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=p23 lab=ibuf}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=p24 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=MB7 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -130 0 1 {name=p25 lab=vdda}
-C {devices/lab_pin.sym} 780 -100 0 0 {name=p26 lab=vbpm}
-C {devices/lab_pin.sym} 820 -70 0 1 {name=p27 lab=icomp}
-C {devices/lab_pin.sym} 820 -100 0 1 {name=p28 lab=vdda}
+T {comparator bias, a 10 uA sink into the comparator's own pmos diode on vdrv, so no vdda device feeds the drive rail} 800 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=MB7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 70 0 1 {name=p25 lab=icomp}
+C {devices/lab_pin.sym} 780 100 0 0 {name=p26 lab=iref}
+C {devices/lab_pin.sym} 820 130 0 1 {name=p27 lab=vssa}
+C {devices/lab_pin.sym} 820 100 0 1 {name=p28 lab=vssa}
 T {decoupling, so the bias lines recover within a pixel; vbnc takes 1.2 pF, since more capacitance against the same diode slows the recovery from the follower's kick more than it shrinks the kick} 1000 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=p29 lab=iref}

@@ -38,5 +38,12 @@ C {devices/lab_pin.sym} 1100 -70 0 0 {name=p23 lab=tail}
 C {devices/ipin.sym} -300 -100 0 0 {name=p13 lab=in}
 C {devices/opin.sym} -300 -50 0 0 {name=p14 lab=out}
 C {devices/ipin.sym} -300 0 0 0 {name=p15 lab=vbp}
+C {devices/ipin.sym} -300 25 0 0 {name=p28 lab=byp}
 C {devices/iopin.sym} -300 50 0 0 {name=p16 lab=vdda}
 C {devices/iopin.sym} -300 100 0 0 {name=p17 lab=vssa}
+T {filter bypass while the logic's reset is held, so the 6 pF settles with the bias cell in tens of ns rather than through 70 kOhm in 4 to 8 us; its own well on vbp, since its gate swings to vdrv} 1300 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=p24 lab=vbp}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=p25 lab=byp}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=p26 lab=vbpf}
+C {devices/lab_pin.sym} 1320 -100 0 1 {name=p27 lab=vbp}

@@ -21,29 +21,29 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MP1 l=0.5u w=8u ng=1 m=1 model
 C {devices/lab_pin.sym} 620 -230 0 1 {name=p9 lab=in}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=p10 lab=shb}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=p11 lab=out}
-C {devices/lab_pin.sym} 620 -200 0 1 {name=p12 lab=vdda}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=p12 lab=vdrv}
 T {hold reset to vcl, 10 tau within the 10 ns pulse} 800 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MN2 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=p13 lab=vcl}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=p14 lab=shrd}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=p15 lab=out}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=p16 lab=vssa}
-T {drivers of the hold switch} 0 0 0 0 0.2 0.2 {}
+T {drivers of the hold switch on the drive rail; the pmos of the switch has its well there too, since vdrv drives its gate} 0 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MP2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 70 0 1 {name=p17 lab=vdda}
+C {devices/lab_pin.sym} 20 70 0 1 {name=p17 lab=vdrv}
 C {devices/lab_pin.sym} -20 100 0 0 {name=p18 lab=sh}
 C {devices/lab_pin.sym} 20 130 0 1 {name=p19 lab=shb}
-C {devices/lab_pin.sym} 20 100 0 1 {name=p20 lab=vdda}
+C {devices/lab_pin.sym} 20 100 0 1 {name=p20 lab=vdrv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MN3 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=p21 lab=shb}
 C {devices/lab_pin.sym} -20 300 0 0 {name=p22 lab=sh}
 C {devices/lab_pin.sym} 20 330 0 1 {name=p23 lab=vssa}
 C {devices/lab_pin.sym} 20 300 0 1 {name=p24 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MP3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 1 {name=p25 lab=vdda}
+C {devices/lab_pin.sym} 220 70 0 1 {name=p25 lab=vdrv}
 C {devices/lab_pin.sym} 180 100 0 0 {name=p26 lab=shb}
 C {devices/lab_pin.sym} 220 130 0 1 {name=p27 lab=shd}
-C {devices/lab_pin.sym} 220 100 0 1 {name=p28 lab=vdda}
+C {devices/lab_pin.sym} 220 100 0 1 {name=p28 lab=vdrv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MN4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 1 {name=p29 lab=shd}
 C {devices/lab_pin.sym} 180 300 0 0 {name=p30 lab=shb}
@@ -51,20 +51,20 @@ C {devices/lab_pin.sym} 220 330 0 1 {name=p31 lab=vssa}
 C {devices/lab_pin.sym} 220 300 0 1 {name=p32 lab=vssa}
 T {drivers of the hold reset} 400 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 100 0 0 {name=MP4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 70 0 1 {name=p33 lab=vdda}
+C {devices/lab_pin.sym} 420 70 0 1 {name=p33 lab=vdrv}
 C {devices/lab_pin.sym} 380 100 0 0 {name=p34 lab=shr}
 C {devices/lab_pin.sym} 420 130 0 1 {name=p35 lab=shrb}
-C {devices/lab_pin.sym} 420 100 0 1 {name=p36 lab=vdda}
+C {devices/lab_pin.sym} 420 100 0 1 {name=p36 lab=vdrv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MN5 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=p37 lab=shrb}
 C {devices/lab_pin.sym} 380 300 0 0 {name=p38 lab=shr}
 C {devices/lab_pin.sym} 420 330 0 1 {name=p39 lab=vssa}
 C {devices/lab_pin.sym} 420 300 0 1 {name=p40 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 100 0 0 {name=MP5 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 70 0 1 {name=p41 lab=vdda}
+C {devices/lab_pin.sym} 620 70 0 1 {name=p41 lab=vdrv}
 C {devices/lab_pin.sym} 580 100 0 0 {name=p42 lab=shrb}
 C {devices/lab_pin.sym} 620 130 0 1 {name=p43 lab=shrd}
-C {devices/lab_pin.sym} 620 100 0 1 {name=p44 lab=vdda}
+C {devices/lab_pin.sym} 620 100 0 1 {name=p44 lab=vdrv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MN6 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=p45 lab=shrd}
 C {devices/lab_pin.sym} 580 300 0 0 {name=p46 lab=shrb}
@@ -85,5 +85,5 @@ C {devices/opin.sym} -300 -150 0 0 {name=p56 lab=out}
 C {devices/ipin.sym} -300 -100 0 0 {name=p57 lab=shr}
 C {devices/ipin.sym} -300 -50 0 0 {name=p58 lab=sh}
 C {devices/ipin.sym} -300 0 0 0 {name=p59 lab=vcl}
-C {devices/iopin.sym} -300 50 0 0 {name=p60 lab=vdda}
+C {devices/iopin.sym} -300 50 0 0 {name=p60 lab=vdrv}
 C {devices/iopin.sym} -300 100 0 0 {name=p61 lab=vssa}

@@ -8,6 +8,8 @@
 .meas tran out_sig_down find v(out) at=2656n
 .meas tran vcl_level find v(vcl) at=1256n
 .meas tran ivdda avg i(vdda) from=1000n to=2600n
+.meas tran ivdrv avg i(vdrv_src) from=1000n to=2600n
+.meas tran idrv_peak max i(vdrv_src) from=1000n to=2600n
 
 .meas tran gain_untrimmed param='(out_dark_a-out_sig)/0.6'
 .meas tran offset_mv param='(out_dark_a-vcl_level)*1000'
@@ -15,4 +17,7 @@
 .meas tran shift_dark_mv param='max(abs(out_dark_up-out_dark_a),abs(out_dark_down-out_dark_a))/gain_untrimmed*1000'
 .meas tran shift_sig_mv param='max(abs(out_sig_up-out_sig),abs(out_sig_down-out_sig))/gain_untrimmed*1000'
 .meas tran reset_shift_mv param='max(shift_dark_mv,shift_sig_mv)'
-.meas tran power_mw param='-ivdda*vdd*1000'
+.meas tran power_mw param='-(ivdda*vdd+ivdrv*vdrv)*1000'
+.meas tran vdrv_ua param='-ivdrv*1e6'
+* the regulator behind vdrv only sources, so the channel must never return current into it
+.meas tran vdrv_min_ua param='-idrv_peak*1e6'
