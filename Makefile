@@ -15,7 +15,7 @@ unexport TEMP
 
 -include layout/layout.mk
 
-.PHONY: all netlists rtl typ cal inl noise buffer comp logic model lambda-sweep flow plots test signoff clean crossings
+.PHONY: all netlists rtl typ cal inl noise buffer comp logic model lambda-sweep flow plots test signoff clean crossings startup powerup
 
 all: netlists rtl build/overstress/probes.sp build/core/core.spice build/core/channel_core.spice layout
 
@@ -46,6 +46,11 @@ CHANNEL_NETLISTS := $(filter-out $(patsubst %,build/xschem/%.spice,$(filter-out 
 build/overstress/probes.sp: scripts/overstress.py benches/chain.sp benches/include/chain_meas.sp spice/urbcds.sp $(CHANNEL_NETLISTS) build/extracted/core.spice
 	mkdir -p build/overstress
 	$(PYTHON) scripts/overstress.py --out $@ $(CHANNEL_NETLISTS) build/extracted/core.spice spice/urbcds.sp > build/overstress/devices.txt
+
+# the power-up benches' probes also record each transistor's most forward junction
+build/overstress/powerup_%.sp: scripts/overstress.py benches/powerup_%.sp benches/include/powerup_run.sp spice/urbcds.sp $(CHANNEL_NETLISTS) build/extracted/core.spice
+	mkdir -p build/overstress
+	$(PYTHON) scripts/overstress.py --junctions --deck benches/powerup_$*.sp --out $@ $(CHANNEL_NETLISTS) build/extracted/core.spice spice/urbcds.sp > /dev/null
 
 build/extracted/core.spice: build/layout/core.gds build/core/channel_core.spice build/xschem/lvlshift.spice
 	signoff extract signoff/urbcds.toml core
@@ -105,6 +110,26 @@ plots: all
 	$(PYTHON) scripts/plots.py waveform build/plots/waveform doc/waveform.png
 	$(PYTHON) scripts/plots.py gain-code doc/gain_code.png $(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/model.$(corner)/spec/model/$(corner))
 	$(PYTHON) scripts/plots.py layout build/layout/core.gds doc/layout.png
+
+# records outside CI: the bias at the calibration's first decision from zero supplies at slow_cold and fast,
+# and power-up with either supply first at slow and fast, each run in its own folder
+STARTUP_CORNERS := slow_cold fast
+POWERUP_CORNERS := slow fast
+startup: all
+	for corner in $(STARTUP_CORNERS); do
+	  signoff sim signoff/records.toml startup --corner $$corner --samples 0 -j 1 --out build/startup/$$corner > build/startup.$$corner.log 2>&1 &
+	done
+	wait
+	grep -h -e "_err_" -e "^row" build/startup.*.log
+
+powerup: all build/overstress/powerup_vdda_first.sp build/overstress/powerup_vdrv_first.sp
+	for corner in $(POWERUP_CORNERS); do
+	  for order in vdda_first vdrv_first; do
+	    signoff sim signoff/records.toml powerup_$$order --corner $$corner --samples 0 -j 1 --out build/powerup/$$order.$$corner > build/powerup.$$order.$$corner.log 2>&1 &
+	  done
+	done
+	wait
+	grep -H -e "_ua " -e "junction_max" build/powerup.*.log
 
 # the search logic through the kit's stock OpenROAD flow, RTL to routed GDS
 flow:

@@ -157,9 +157,9 @@ def hierarchy(netlists, deck, instance, kit=None):
     return transistors(cells, kit_ports, kit_mos, top, instance)
 
 
-def probes(devices, vectors=()):
+def probes(devices, vectors=(), junctions=False):
     lines = [f"* written by scripts/overstress.py for {len(devices)} transistors"]
-    lines += [f".save @{device}[vgs] @{device}[vds]" for _, device in devices]
+    lines += [f".save @{device}[vgs] @{device}[vds]" + (f" @{device}[vsb]" if junctions else "") for _, device in devices]
 
     # ngspice saves what the measures read only in a batch run, which the run below is not
     if vectors:
@@ -167,8 +167,9 @@ def probes(devices, vectors=()):
 
     # the opening run replaces the batch run, and the closing quit stops ngspice from running the deck again
     lines += [".control", "run"]
-    lines += [f"let {figure}_max_v = 0" for figure in ("vgs", "vgd", "vds")]
-    lines += [f"set {figure}_max_at = none" for figure in ("vgs", "vgd", "vds")]
+    figures = ("vgs", "vgd", "vds") + (("junction",) if junctions else ())
+    lines += [f"let {figure}_max_v = {-1e3 if figure == 'junction' else 0}" for figure in figures]
+    lines += [f"set {figure}_max_at = none" for figure in figures]
     for name, device in devices:
         vgs, vds = f"@{device}[vgs]", f"@{device}[vds]"
 
@@ -179,7 +180,12 @@ def probes(devices, vectors=()):
 
         # psp swaps source and drain when vds reverses, so vgs and vgd are taken from the terminal acting as each
         lines += [f"let device_vgd = vecmax(abs({vgs} - {vds}))"]
-        for figure in ("vgs", "vgd", "vds"):
+
+        # psp reports vsb with an nmos's signs for either type and takes the lower terminal as the source,
+        # so -vsb is the forward voltage of the device's most forward-biased junction to its body
+        if junctions:
+            lines += [f"let device_junction = vecmax(-@{device}[vsb])"]
+        for figure in figures:
             lines += [f"if device_{figure} > {figure}_max_v", f"  let {figure}_max_v = device_{figure}",
                       f"  set {figure}_max_at = {name}", "end"]
 
@@ -187,7 +193,9 @@ def probes(devices, vectors=()):
     lines += ["let gate_max_v = vgs_max_v", "set gate_max_at = $vgs_max_at",
               "if vgd_max_v > vgs_max_v", "  let gate_max_v = vgd_max_v", "  set gate_max_at = $vgd_max_at", "end"]
     lines += ["print gate_max_v vgs_max_v vgd_max_v vds_max_v"]
-    lines += [f"echo {figure}_max_at ${figure}_max_at" for figure in ("gate", "vgs", "vgd", "vds")]
+    if junctions:
+        lines += ["print junction_max_v"]
+    lines += [f"echo {figure}_max_at ${figure}_max_at" for figure in ("gate",) + figures]
     lines += ["quit", ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -199,6 +207,7 @@ def main():
     parser.add_argument("--instance", default="xdut")
     parser.add_argument("--kit", type=Path)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "overstress" / "probes.sp")
+    parser.add_argument("--junctions", action="store_true", help="also record each device's most forward junction")
     args = parser.parse_args()
     try:
         devices = hierarchy(args.netlists, args.deck, args.instance.lower(), args.kit)
@@ -210,7 +219,7 @@ def main():
     for name, device in devices:
         print(f"{name:32} {device}")
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(probes(devices, vectors))
+    args.out.write_text(probes(devices, vectors, args.junctions))
 
 
 if __name__ == "__main__":

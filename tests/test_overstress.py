@@ -60,3 +60,17 @@ def test_gate_figure_is_the_larger_of_vgs_and_vgd(tmp_path, vg, vd, device, orde
     text = simulate(case, tmp_path / "run", models=True)
     assert float(re.search(r"(?m)^gate_max_v = (\S+)", text)[1]) == pytest.approx(max(vg, vd), abs=0.02)
     assert re.search(rf"(?m)^gate_max_at xdut\.{device}$", text)
+
+
+
+@pytest.mark.parametrize("vbn, vwp, forward, device", [(0.3, 2.5, 0.3, "xmn"), (-0.4, 1.8, 0.2, "xmp")])
+@pytest.mark.parametrize("order", [1, -1])
+def test_junction_figure_is_the_most_forward_voltage(tmp_path, vbn, vwp, forward, device, order):
+    deck = CASES / "overstress_junction.sp"
+    probes = tmp_path / "probes.sp"
+    probes.write_text(overstress.probes(overstress.hierarchy([deck], deck, "xdut")[::order], junctions=True))
+    case = tmp_path / "case.sp"
+    case.write_text(f"overstress junction case\n.param vbn={vbn} vwp={vwp}\n.include {deck}\n.include {probes}\n.end\n")
+    text = simulate(case, tmp_path / "run", models=True)
+    assert float(re.search(r"(?m)^junction_max_v = (\S+)", text)[1]) == pytest.approx(forward, abs=0.01)
+    assert re.search(rf"(?m)^junction_max_at xdut\.{device}$", text)

@@ -18,16 +18,17 @@
 .meas tran cal_clocks param='ceil((t_done-t_release)/200n)'
 .meas tran code param='floor((16*bit4+8*bit3+4*bit2+2*bit1+bit0)/vddd+0.5)'
 
-* the step that each bit's decision compares: dark pixels 5, 8, 11, 14 and 17, each with the test pixel after it
-.meas tran dark_b4 find v(out) at=2256n
+* the step that each bit's decision compares: each dark pixel 5, 8, 11, 14 and 17 as the auto-zero stores it
+* at 49 ns of the test pixel after it, and that test pixel as the strobe reads it at 56 ns of the next
+.meas tran dark_b4 find v(out) at=2249n
 .meas tran test_b4 find v(out) at=2456n
-.meas tran dark_b3 find v(out) at=2856n
+.meas tran dark_b3 find v(out) at=2849n
 .meas tran test_b3 find v(out) at=3056n
-.meas tran dark_b2 find v(out) at=3456n
+.meas tran dark_b2 find v(out) at=3449n
 .meas tran test_b2 find v(out) at=3656n
-.meas tran dark_b1 find v(out) at=4056n
+.meas tran dark_b1 find v(out) at=4049n
 .meas tran test_b1 find v(out) at=4256n
-.meas tran dark_b0 find v(out) at=4656n
+.meas tran dark_b0 find v(out) at=4649n
 .meas tran test_b0 find v(out) at=4856n
 .meas tran step_b4_mv param='(dark_b4-test_b4)*1000'
 .meas tran step_b3_mv param='(dark_b3-test_b3)*1000'
