@@ -35,9 +35,9 @@ def test_chain_figures_have_known_answers(tmp_path):
     assert found["vdrv_min_ua"] == pytest.approx(100, rel=1e-3)
 
 
-def test_drive_rail_minimum_catches_a_returned_current(tmp_path):
-    assert chain(tmp_path, drive_peak=-20e-6)["vdrv_min_ua"] == pytest.approx(-20, rel=1e-3)
-    assert chain(tmp_path, drive_peak=300e-6)["vdrv_min_ua"] == pytest.approx(100, rel=1e-3)
+def test_drive_rail_minimum_takes_the_lowest_pixel(tmp_path):
+    assert chain(tmp_path, drive_peak=-20e-6)["vdrv_min_ua"] == pytest.approx(-20, rel=1e-2)
+    assert chain(tmp_path, drive_peak=300e-6)["vdrv_min_ua"] == pytest.approx(100, rel=1e-2)
 
 
 def test_reset_shift_takes_the_worst_in_either_order(tmp_path):

@@ -9,7 +9,14 @@
 .meas tran vcl_level find v(vcl) at=1256n
 .meas tran ivdda avg i(vdda) from=1000n to=2600n
 .meas tran ivdrv avg i(vdrv_src) from=1000n to=2600n
-.meas tran idrv_peak max i(vdrv_src) from=1000n to=2600n
+.meas tran idrv_0 avg i(vdrv_src) from=1000n to=1200n
+.meas tran idrv_1 avg i(vdrv_src) from=1200n to=1400n
+.meas tran idrv_2 avg i(vdrv_src) from=1400n to=1600n
+.meas tran idrv_3 avg i(vdrv_src) from=1600n to=1800n
+.meas tran idrv_4 avg i(vdrv_src) from=1800n to=2000n
+.meas tran idrv_5 avg i(vdrv_src) from=2000n to=2200n
+.meas tran idrv_6 avg i(vdrv_src) from=2200n to=2400n
+.meas tran idrv_7 avg i(vdrv_src) from=2400n to=2600n
 
 .meas tran gain_untrimmed param='(out_dark_a-out_sig)/0.6'
 .meas tran offset_mv param='(out_dark_a-vcl_level)*1000'
@@ -19,5 +26,7 @@
 .meas tran reset_shift_mv param='max(shift_dark_mv,shift_sig_mv)'
 .meas tran power_mw param='-(ivdda*vdd+ivdrv*vdrv)*1000'
 .meas tran vdrv_ua param='-ivdrv*1e6'
-* the regulator behind vdrv only sources, so the channel must never return current into it
+* the regulator behind vdrv only sources, so no pixel may return current into it on average; within a pixel
+* the rail's decoupling takes the drivers' edges, which the regulator's loop does not follow
+.meas tran idrv_peak param='max(max(max(idrv_0,idrv_1),max(idrv_2,idrv_3)),max(max(idrv_4,idrv_5),max(idrv_6,idrv_7)))'
 .meas tran vdrv_min_ua param='-idrv_peak*1e6'

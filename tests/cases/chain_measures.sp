@@ -6,6 +6,6 @@ vcl vcl 0 1.4
 vdda vdda 0 {vdd}
 rload vdda 0 {vdd/supply_current}
 .tran 1n 2660n
-* the drive rail draws drive_current, and drive_peak for 10 ns at 1500 ns
+* the drive rail draws drive_current, and drive_peak over the pixel from 1400 to 1600 ns
 vdrv_src vdrv 0 {vdrv}
-idrv vdrv 0 pwl(0 {drive_current} 1500n {drive_current} 1501n {drive_peak} 1510n {drive_peak} 1511n {drive_current})
+idrv vdrv 0 pwl(0 {drive_current} 1400n {drive_current} 1400.01n {drive_peak} 1599.99n {drive_peak} 1600n {drive_current})
