@@ -172,7 +172,7 @@ proc mos {name kind w l nf x g d s} {
 # floorplan
 set gap 1.6
 set pitch 0.6
-set rails [dict create vdda -2.0 vddd -3.2 vssa -4.4]
+set rails [dict create vdrv -2.0 vddd -3.2 vssa -4.4]
 set nets {code inb x xb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b fi fib fid fr frb frd cl clb cld
     vcl cl_out out rf in t1 t2 t3 t4 t5 vssa gf g4 g3 g2}
 set tracks [dict create]
@@ -183,15 +183,15 @@ set pins [dict create]
 
 # filter switches and their drivers
 set x 0.0
-set x [mos mp3 sg13_hv_pmos 4 0.5 1 $x fr frb vdda]
+set x [mos mp3 sg13_hv_pmos 4 0.5 1 $x fr frb vdrv]
 set x [mos mn3 sg13_hv_nmos 2 0.6 1 $x fr frb vssa]
-set x [mos mp4 sg13_hv_pmos 8 0.5 2 $x frb frd vdda]
+set x [mos mp4 sg13_hv_pmos 8 0.5 2 $x frb frd vdrv]
 set x [mos mn4 sg13_hv_nmos 8 0.6 1 $x frb frd vssa]
 set x [mos mr sg13_hv_nmos 10 0.6 4 $x frd out vssa]
 set x [mos mw sg13_hv_nmos 7.5 0.6 4 $x fid out rf]
-set x [mos mp2 sg13_hv_pmos 8 0.5 1 $x fib fid vdda]
+set x [mos mp2 sg13_hv_pmos 8 0.5 1 $x fib fid vdrv]
 set x [mos mn2 sg13_hv_nmos 4 0.6 1 $x fib fid vssa]
-set x [mos mp1 sg13_hv_pmos 2 0.5 1 $x fi fib vdda]
+set x [mos mp1 sg13_hv_pmos 2 0.5 1 $x fi fib vdrv]
 set x [mos mn1 sg13_hv_nmos 1 0.6 1 $x fi fib vssa]
 
 # trim bypass pairs, the pmos well on the follower side
@@ -214,25 +214,25 @@ for {set bit 0} {$bit < 5} {incr bit} {
     onto $in $codepin($bit)
     set x [mos mi2_$bit sg13_lv_nmos 0.5 0.13 1 $x $in $inb vssa]
     set x [mos mi1_$bit sg13_lv_pmos 1 0.13 1 $x $in $inb vddd]
-    set x [mos mn1_$bit sg13_hv_nmos 5 0.45 2 $x $in $xn vssa]
-    set x [mos mn2_$bit sg13_hv_nmos 5 0.45 2 $x $inb $xbn vssa]
+    set x [mos mn1_$bit sg13_hv_nmos 5 0.6 2 $x $in $xn vssa]
+    set x [mos mn2_$bit sg13_hv_nmos 5 0.6 2 $x $inb $xbn vssa]
     set well $x
-    set x [mos mp1_$bit sg13_hv_pmos 0.3 2 1 $x $xbn $xn vdda]
-    set x [mos mp2_$bit sg13_hv_pmos 0.3 2 1 $x $xn $xbn vdda]
-    set x [mos mp3_$bit sg13_hv_pmos 4 0.5 1 $x $xn c$bit vdda]
+    set x [mos mp1_$bit sg13_hv_pmos 0.3 2 1 $x $xbn $xn vdrv]
+    set x [mos mp2_$bit sg13_hv_pmos 0.3 2 1 $x $xn $xbn vdrv]
+    set x [mos mp3_$bit sg13_hv_pmos 4 0.5 1 $x $xn c$bit vdrv]
 
-    # the three vdda wells closer than NW.b are joined
+    # the three vdrv wells closer than NW.b are joined
     rect nwell [expr {$well - 0.77}] -0.77 [expr {$x - $gap + 0.77}] [expr {[lindex $lastring 3] + 0.77}]
     set x [mos mn3_$bit sg13_hv_nmos 2 0.6 1 $x $xn c$bit vssa]
-    set x [mos mp4_$bit sg13_hv_pmos 4 0.5 1 $x $xbn c${bit}b vdda]
+    set x [mos mp4_$bit sg13_hv_pmos 4 0.5 1 $x $xbn c${bit}b vdrv]
     set x [mos mn4_$bit sg13_hv_nmos 2 0.6 1 $x $xbn c${bit}b vssa]
 }
 
 # clamp switch and its driver
 set x [mos mcn1 sg13_hv_nmos 1 0.6 1 $x cl clb vssa]
-set x [mos mcp1 sg13_hv_pmos 2 0.5 1 $x cl clb vdda]
+set x [mos mcp1 sg13_hv_pmos 2 0.5 1 $x cl clb vdrv]
 set x [mos mcn2 sg13_hv_nmos 6 0.6 1 $x clb cld vssa]
-set x [mos mcp2 sg13_hv_pmos 6 0.5 2 $x clb cld vdda]
+set x [mos mcp2 sg13_hv_pmos 6 0.5 2 $x clb cld vdrv]
 set x [mos ms sg13_hv_nmos 10 0.6 4 $x cld vcl cl_out]
 set rowend $x
 set ytop [track g2]
@@ -385,7 +385,7 @@ pin lpf_out metal3 [lindex [dict get $pins out] 0] [track out]
 pin cl_out metal3 [lindex [dict get $pins cl_out] 0] [track cl_out]
 foreach net {fi fr cl vcl} { pin $net metal3 [lindex [dict get $pins $net] 0] [track $net] }
 for {set bit 0} {$bit < 5} {incr bit} { pin code$bit metal3 $codepin($bit) [track ls${bit}_code] }
-foreach net {vdda vddd vssa} { pin $net metal3 [expr {$xr0 + 0.2}] [dict get $rails $net] }
+foreach net {vdrv vddd vssa} { pin $net metal3 [expr {$xr0 + 0.2}] [dict get $rails $net] }
 
 select top cell
 gds write core_magic.gds

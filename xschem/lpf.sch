@@ -204,20 +204,20 @@ C {devices/lab_pin.sym} 1800 -230 0 0 {name=p23 lab=out}
 C {devices/lab_pin.sym} 1800 -170 0 0 {name=p24 lab=vssa}
 T {drivers of the window switch} 0 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 70 0 1 {name=p25 lab=vdda}
+C {devices/lab_pin.sym} 20 70 0 1 {name=p25 lab=vdrv}
 C {devices/lab_pin.sym} -20 100 0 0 {name=p26 lab=fi}
 C {devices/lab_pin.sym} 20 130 0 1 {name=p27 lab=fib}
-C {devices/lab_pin.sym} 20 100 0 1 {name=p28 lab=vdda}
+C {devices/lab_pin.sym} 20 100 0 1 {name=p28 lab=vdrv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MN1 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=p29 lab=fib}
 C {devices/lab_pin.sym} -20 300 0 0 {name=p30 lab=fi}
 C {devices/lab_pin.sym} 20 330 0 1 {name=p31 lab=vssa}
 C {devices/lab_pin.sym} 20 300 0 1 {name=p32 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MP2 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 1 {name=p33 lab=vdda}
+C {devices/lab_pin.sym} 220 70 0 1 {name=p33 lab=vdrv}
 C {devices/lab_pin.sym} 180 100 0 0 {name=p34 lab=fib}
 C {devices/lab_pin.sym} 220 130 0 1 {name=p35 lab=fid}
-C {devices/lab_pin.sym} 220 100 0 1 {name=p36 lab=vdda}
+C {devices/lab_pin.sym} 220 100 0 1 {name=p36 lab=vdrv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MN2 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 1 {name=p37 lab=fid}
 C {devices/lab_pin.sym} 180 300 0 0 {name=p38 lab=fib}
@@ -225,20 +225,20 @@ C {devices/lab_pin.sym} 220 330 0 1 {name=p39 lab=vssa}
 C {devices/lab_pin.sym} 220 300 0 1 {name=p40 lab=vssa}
 T {drivers of the reset switch} 400 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 100 0 0 {name=MP3 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 70 0 1 {name=p41 lab=vdda}
+C {devices/lab_pin.sym} 420 70 0 1 {name=p41 lab=vdrv}
 C {devices/lab_pin.sym} 380 100 0 0 {name=p42 lab=fr}
 C {devices/lab_pin.sym} 420 130 0 1 {name=p43 lab=frb}
-C {devices/lab_pin.sym} 420 100 0 1 {name=p44 lab=vdda}
+C {devices/lab_pin.sym} 420 100 0 1 {name=p44 lab=vdrv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MN3 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=p45 lab=frb}
 C {devices/lab_pin.sym} 380 300 0 0 {name=p46 lab=fr}
 C {devices/lab_pin.sym} 420 330 0 1 {name=p47 lab=vssa}
 C {devices/lab_pin.sym} 420 300 0 1 {name=p48 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 100 0 0 {name=MP4 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 70 0 1 {name=p49 lab=vdda}
+C {devices/lab_pin.sym} 620 70 0 1 {name=p49 lab=vdrv}
 C {devices/lab_pin.sym} 580 100 0 0 {name=p50 lab=frb}
 C {devices/lab_pin.sym} 620 130 0 1 {name=p51 lab=frd}
-C {devices/lab_pin.sym} 620 100 0 1 {name=p52 lab=vdda}
+C {devices/lab_pin.sym} 620 100 0 1 {name=p52 lab=vdrv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=MN4 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=p53 lab=frd}
 C {devices/lab_pin.sym} 580 300 0 0 {name=p54 lab=frb}
@@ -253,5 +253,5 @@ C {devices/iopin.sym} -300 100 0 0 {name=p69 lab=t2}
 C {devices/iopin.sym} -300 150 0 0 {name=p70 lab=t3}
 C {devices/iopin.sym} -300 200 0 0 {name=p71 lab=t4}
 C {devices/iopin.sym} -300 250 0 0 {name=p72 lab=t5}
-C {devices/iopin.sym} -300 300 0 0 {name=p73 lab=vdda}
+C {devices/iopin.sym} -300 300 0 0 {name=p73 lab=vdrv}
 C {devices/iopin.sym} -300 350 0 0 {name=p74 lab=vssa}

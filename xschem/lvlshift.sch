@@ -15,44 +15,44 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=p5 lab=inb}
 C {devices/lab_pin.sym} -20 100 0 0 {name=p6 lab=in}
 C {devices/lab_pin.sym} 20 130 0 1 {name=p7 lab=vssa}
 C {devices/lab_pin.sym} 20 100 0 1 {name=p8 lab=vssa}
-T {pull-downs: 10u against the weak loads at 1.08 V gate drive, slow_cold} 300 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MN1 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pull-downs at the rated length, since their drains see the full swing; at slow_cold 10u still flips the cell at 0.8 V of logic supply, 1.08 V being the least, and a wider pull-down only couples more of the code edge into x and xb} 300 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MN1 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 1 {name=p9 lab=x}
 C {devices/lab_pin.sym} 280 100 0 0 {name=p10 lab=in}
 C {devices/lab_pin.sym} 320 130 0 1 {name=p11 lab=vssa}
 C {devices/lab_pin.sym} 320 100 0 1 {name=p12 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=MN2 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=MN2 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 70 0 1 {name=p13 lab=xb}
 C {devices/lab_pin.sym} 480 100 0 0 {name=p14 lab=inb}
 C {devices/lab_pin.sym} 520 130 0 1 {name=p15 lab=vssa}
 C {devices/lab_pin.sym} 520 100 0 1 {name=p16 lab=vssa}
 T {cross-coupled loads, long and narrow so the pull-downs win} 300 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MP1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 -130 0 1 {name=p17 lab=vdda}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=p17 lab=vdrv}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=p18 lab=xb}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=p19 lab=x}
-C {devices/lab_pin.sym} 320 -100 0 1 {name=p20 lab=vdda}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=p20 lab=vdrv}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=MP2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -130 0 1 {name=p21 lab=vdda}
+C {devices/lab_pin.sym} 520 -130 0 1 {name=p21 lab=vdrv}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=p22 lab=x}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=p23 lab=xb}
-C {devices/lab_pin.sym} 520 -100 0 1 {name=p24 lab=vdda}
-T {output inverters at rated lengths, they see the full swing} 800 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 -100 0 1 {name=p24 lab=vdrv}
+T {output inverters at rated lengths} 800 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=MP3 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -130 0 1 {name=p25 lab=vdda}
+C {devices/lab_pin.sym} 820 -130 0 1 {name=p25 lab=vdrv}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=p26 lab=x}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=p27 lab=out}
-C {devices/lab_pin.sym} 820 -100 0 1 {name=p28 lab=vdda}
+C {devices/lab_pin.sym} 820 -100 0 1 {name=p28 lab=vdrv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=MN3 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 1 {name=p29 lab=out}
 C {devices/lab_pin.sym} 780 100 0 0 {name=p30 lab=x}
 C {devices/lab_pin.sym} 820 130 0 1 {name=p31 lab=vssa}
 C {devices/lab_pin.sym} 820 100 0 1 {name=p32 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=MP4 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -130 0 1 {name=p33 lab=vdda}
+C {devices/lab_pin.sym} 1020 -130 0 1 {name=p33 lab=vdrv}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=p34 lab=xb}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=p35 lab=outb}
-C {devices/lab_pin.sym} 1020 -100 0 1 {name=p36 lab=vdda}
+C {devices/lab_pin.sym} 1020 -100 0 1 {name=p36 lab=vdrv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MN4 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 70 0 1 {name=p37 lab=outb}
 C {devices/lab_pin.sym} 980 100 0 0 {name=p38 lab=xb}
@@ -61,6 +61,6 @@ C {devices/lab_pin.sym} 1020 100 0 1 {name=p40 lab=vssa}
 C {devices/ipin.sym} -300 -100 0 0 {name=p41 lab=in}
 C {devices/opin.sym} -300 -50 0 0 {name=p42 lab=out}
 C {devices/opin.sym} -300 0 0 0 {name=p43 lab=outb}
-C {devices/iopin.sym} -300 50 0 0 {name=p44 lab=vdda}
+C {devices/iopin.sym} -300 50 0 0 {name=p44 lab=vdrv}
 C {devices/iopin.sym} -300 100 0 0 {name=p45 lab=vddd}
 C {devices/iopin.sym} -300 150 0 0 {name=p46 lab=vssa}
