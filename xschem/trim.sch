@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {complementary bypass switches, the PMOS in its own n-well with its body on the follower side and the NMOS on the substrate; the PMOS conducts less as the string level falls and the NMOS more, and with the PMOS at 3.9 times the NMOS width their sum holds nearly flat from 0.85 to 1.5 V at 3.0 V hot and 3.6 V cold alike; the NMOS gate drive follows the drive rail, so the pair drifts with it, and twice the first width halves the switches' share of the string and that drift; both scale with their segment so the binary weights hold} 0 -500 0 0 0.2 0.2 {}
+T {complementary bypass switches, the PMOS in its own n-well with its body on the follower side and the NMOS on the substrate; the PMOS conducts less as the string level falls and the NMOS more, and with the PMOS at 3.9 times the NMOS width their sum held nearly flat from 0.85 to 1.5 V with the gates on the analog supply (3.0 V hot, 3.6 V cold), which the drive rail (2.95 and 3.2 V) narrows; the NMOS gate drive follows the drive rail, so the pair drifts with it, and twice the first width halves the switches' share of the string and that drift; both scale with their segment so the binary weights hold} 0 -500 0 0 0.2 0.2 {}
 T {bit 0 to bit 4 from left to right; the NMOS bodies are on the substrate so the core needs no isolated well} 0 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=0.6u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p1 lab=in}
