@@ -3,7 +3,7 @@ urbcds column CDS readout channel
 
 urbcds reads one column of an image sensor on IHP SG13G2 at 5 MS/s. Each pixel is read by correlated double sampling through a reset RC lowpass, the improved CDS of Wey and Guggenbühl ("Low-noise charge detection in CCD image sensors", sections 4 and 5): the filter capacitor is emptied before the reference phase and again before the signal phase, so both phases start from the same state. Frozen reset noise and smear from the previous pixel cancel, and the filter runs at a phase-to-time-constant ratio (lambda = T1/tau) near 1.3 instead of 5. The channel's gain of 0.5 V/V is set at start-up by a 5-bit successive-approximation search that trims the filter resistor, so the gain holds within 2% at every corner.
 
-The analog blocks use the kit's 3.3 V sg13_hv transistors, rppd and rhigh resistors and cap_cmim capacitors, and run on vdda (3.0 to 3.6 V). The search logic and the trim code run on vddd (1.08 to 1.32 V). Clocks and the two references are supplied by the array.
+The analog blocks use the kit's 3.3 V sg13_hv transistors, rppd and rhigh resistors and cap_cmim capacitors. The followers, the buffer and the bias run on vdda (3.0 to 3.6 V). Every switch driver, every level shifter and the comparator run on the drive rail vdrv, which the array's regulator holds at or below 3.2 V and at or below vdda, so that no gate sees more than the kit's 3.3 V rating at the top of the analog supply. The search logic and the trim code run on vddd (1.08 to 1.32 V). Clocks and the references are supplied by the array.
 
 Block diagram
 -------------
@@ -66,27 +66,27 @@ Pins
      - held output to the ADC, dark level near vcl, falling with signal
    * - fr
      - in
-     - vdda
+     - vdrv
      - filter reset, high empties Cf
    * - fi
      - in
-     - vdda
+     - vdrv
      - filter window, high connects the string to Cf
    * - cl
      - in
-     - vdda
+     - vdrv
      - clamp, high ties the clamp node to vcl during the reference phase
    * - shr
      - in
-     - vdda
+     - vdrv
      - hold reset, high ties the hold node to vcl
    * - sh
      - in
-     - vdda
+     - vdrv
      - hold, high samples the clamp node onto Csh
    * - strobe, az
      - in
-     - vdda
+     - vdrv
      - comparator strobe and auto-zero, used only during calibration
    * - vcl
      - in
@@ -96,6 +96,10 @@ Pins
      - in
      - vdda
      - calibration reference, vcl − 0.3 V
+   * - vref
+     - in
+     - vdda
+     - comparator's high reference, the clamp level on a line of its own that carries no clamp current
    * - iref
      - in
      - vdda
@@ -108,6 +112,10 @@ Pins
      - in
      - vddd
      - test pixel and comparator enable from cal_sar
+   * - rst_n
+     - in
+     - vddd
+     - the logic's reset; while it is low the PMOS follower's bias filter is bypassed
    * - cmp
      - out
      - vddd
@@ -116,11 +124,15 @@ Pins
      - supply
      -
      - 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, ground
+   * - vdrv
+     - supply
+     -
+     - drive rail of the switch drivers, level shifters and comparator, from the array's regulator
 
 Timing
 ------
 
-A pixel takes 200 ns and has two phases of 100 ns, the reference phase first. Edges are 0.5 ns through 200 Ohm in the testbenches. The logic's clock is the pixel clock.
+A pixel takes 200 ns and has two phases of 100 ns, the reference phase first. The clocks swing 0 to vdrv with 1 ns edges through 200 Ohm in the testbenches, each edge centred where the table puts it. Edges that fast keep the Miller kick on each driver's input under 50 mV. The logic's clock is the pixel clock.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +287,35 @@ All figures come from the CI run (.ci/run) on a clean clone of commit 07954c4, e
 Calibration
 -----------
 
-After reset the logic sets code 16 and enables the comparator. Each bit takes two pixels: a dark pixel, during which the comparator stores the dark output against vcl on its input capacitors (az), and a test pixel, for which the logic raises test and the bench's pixel makes the 0.6 V step. The comparator then sees the step against the 0.3 V reference step of vcal, so the channel's untrimmed offset drops out. Gain rises with code, and the search ends on the largest code whose step does not exceed the reference. Five bits take 11 pixels after 4 settling pixels, so done rises at pixel 16 of the 64 allowed. The code is kept until the next reset.
+While the logic's reset is held, the PMOS follower's bias filter is bypassed, so its 6 pF settles with the bias cell rather than through its 70 kOhm. After reset the logic sets code 16 and enables the comparator. Each bit takes three pixels. In the dark pixel the channel reads no signal. In the test pixel the logic raises test, the array's pixel makes the 0.6 V step, and the comparator stores the dark pixel's held output against vref on its input capacitors (az). In the third pixel the comparator strobes the test pixel's held output against the 0.3 V reference step of vcal, so the channel's untrimmed offset drops out, and the logic sets the next trial code at the falling clock edge, 100 ns before the next bit's dark pixel. Both compared pixels therefore run on the settled trial code. Gain rises with code, and the search ends on the largest code whose step does not exceed the reference. Five bits take 15 pixels after 4 settling pixels, so done rises at pixel 20 of the 64 allowed. The code is kept until the next reset.
+
+.. list-table:: Calibration schedule, in pixels after reset
+   :header-rows: 1
+
+   * - bit
+     - dark pixel
+     - test pixel
+     - strobe, and the next code at 100 ns
+   * - 4
+     - 5
+     - 6
+     - 7
+   * - 3
+     - 8
+     - 9
+     - 10
+   * - 2
+     - 11
+     - 12
+     - 13
+   * - 1
+     - 14
+     - 15
+     - 16
+   * - 0
+     - 17
+     - 18
+     - 19
 
 .. image:: gain_code.png
    :alt: gain against trim code at each corner

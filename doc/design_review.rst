@@ -58,9 +58,9 @@ form.
    * - R8
      - Gates see 3.6 V at the fast corner, beyond the kit's 3.3 V rating.
      - moderate
-     - Rated lengths wherever the full swing appears. The per-device record of the largest voltages is
-       not built yet.
-     - pending
+     - Switch drivers, level shifters and the comparator run on the drive rail vdrv (at most 3.2 V),
+       with rated lengths wherever its full swing appears (M2).
+     - chain bench, row gate_voltage at every corner, and make crossings
    * - R9
      - The bench pixel was not settled at the start of the reference phase.
      - moderate
@@ -175,9 +175,9 @@ form.
      - The three-point lambda leaves out the window switch's injection and the reset pedestal, so a
        gain model built on it alone would miss by several percent.
      - moderate
-     - To be carried by the behavioural model's injection term; lambda stays the noise and span
-       definition.
-     - row model_gain, pending with the model
+     - The behavioural model carries the window switch's injection and the reset pedestal in its
+       filter gain; lambda stays the noise and span definition.
+     - row model_gain at every corner
    * - D5
      - The buffer's tail degeneration costs headroom at slow_cold, and its mirror resistors lower the
        mirror pole.
@@ -191,3 +191,102 @@ form.
      - minor
      - None: sh opens 20 ns after the hold, which leaves under 0.05 mV.
      - chain bench, row reset_rejection at slow_cold
+
+Review of the signed-off channel
+--------------------------------
+
+The channel with its drawn core was run again from a clean clone, with every transistor's worst gate
+voltage taken at the fast corner and at ss, 3.6 V, -20 C, and the calibration's decisions read at slow
+(M1 to M9). One reviewer who had only the specification and the changed plan then read it against the
+locked rows (P1 to P4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - M1
+     - The search applied each trial code at the first edge of the test pixel, so that pixel's reference
+       phase ran on a moving filter node and its step read 3.5 to 4.5 mV small, against a dark pixel on
+       the old code. At slow the search ended one code high, +1.16%.
+     - serious
+     - Each bit takes three pixels, dark, test and the strobing pixel, and the code changes at the falling
+       clock edge of the strobing pixel, 100 ns before the next dark pixel, so both compared pixels run on
+       the settled trial code. The comparator's high reference is a line of its own (vref). The logic
+       bench's channel model reads a step small when a pixel ran on a code changed under 50 ns before
+       it, which fails the old order.
+     - rows gain and gain_mismatch, logic_bench; the cal bench's step_b4_mv to step_b0_mv against the
+       codes bench at slow
+   * - M2
+     - 122 of 324 transistors saw more than 3.3 V at ss, 3.6 V, -20 C, up to 3.87 V on the idle
+       comparator's tail device.
+     - serious
+     - Switch drivers, level shifters and the comparator run on the drive rail vdrv, bench clocks swing
+       0 to vdrv with 1 ns edges, the idle comparator holds every node, and the level shifters' pull-downs
+       are 0.6 um long.
+     - chain bench, row gate_voltage at every corner; make crossings
+   * - M3
+     - The noise command counted the clamp and hold switches' thermal noise twice, and nothing checked
+       its combination in time.
+     - moderate
+     - Each switch is counted once, and the command prints how. make noise-time runs the chain with
+       seeded equivalent noise sources.
+     - row noise; make noise-time, recorded in the datasheet
+   * - M4
+     - The trim switches' n-well junctions are missing from the extracted core.
+     - moderate
+     - The wells are added as kit diodes to a copy of the extracted core, and chain and cal are compared
+       with and without them at slow and fast.
+     - runs recorded in the note on the core's well junctions
+   * - M5
+     - Rows R8 and D4 of this table were stale.
+     - minor
+     - Both rows now name what covers them.
+     - this table
+   * - M6
+     - CI took 37 minutes against the 30 aimed at.
+     - moderate
+     - Reset is released at the end of the supply ramp, so the longer calibration simulates the same
+       5.47 us, and benches save only what they measure.
+     - the CI time of each clean-clone run
+   * - M7
+     - The core is a third devices, and its bypass wiring weights the trim 1 : 2.2 : 4.5 : 9.1 : 18.1.
+     - minor
+     - None yet: the core is compacted, and its bypass wiring scaled with each segment, when the
+       channel is drawn as one strip.
+     - core.area_um2 and rows span_low and span_high
+   * - M8
+     - Chain and inl reached their operating point through ngspice's transient fallback at slow.
+     - moderate
+     - The idle comparator's nodes are held, so the operating point converges on its own.
+     - chain and inl logs at every corner
+   * - M9
+     - The PMOS follower's filtered bias settled 4 to 8 us after power-up, after the first decision.
+     - moderate
+     - A PMOS switch shorts the filter resistor while the logic's reset is held.
+     - make startup at slow_cold and fast
+   * - P1
+     - The comparator's bias came from a PMOS on vdda, which would push about 10 uA into vdrv.
+     - serious
+     - The bias cell sinks the comparator's current with an NMOS into a PMOS diode on vdrv inside the
+       comparator. No vdda diffusion touches a vdrv node.
+     - chain bench, row vdrv_source_only; make powerup at slow and fast
+   * - P2
+     - Four pixels a bit would make each calibration run a third longer.
+     - moderate
+     - Three pixels a bit, and reset released at the end of the supply ramp.
+     - row cal_clocks; the CI time
+   * - P3
+     - comp_resolve against 0.3 V would fail by construction, since CREF is sized 0.4% large.
+     - moderate
+     - The locked row measures the step about the designed trip point.
+     - row comp_resolve, with the comparator's drawn cell
+   * - P4
+     - Two budgets of the plan were looser than the drawn cells' locked rows.
+     - moderate
+     - The plan's tables carry the built values and the rows' bounds.
+     - rows sfp_gain and sh_inl, with the drawn cells
