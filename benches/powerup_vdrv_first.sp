@@ -6,5 +6,6 @@ urbcds power-up with vdrv first: every supply's current and the most forward jun
 .option method=gear reltol=1e-4 rshunt=1e13
 
 .include $ROOT/benches/include/powerup_run.sp
+xdut pix out fr fi cl shr sh strobe az vcl vref vcal iref code4 code3 code2 code1 code0 test en cmp rst_n vdda vdrv vddd 0 urbcds
 .include $ROOT/build/overstress/powerup_vdrv_first.sp
 .end

@@ -47,7 +47,6 @@ rstrobe strobe_s strobe 200
 vaz az_s 0 pulse(0 {vdrv} {clocks_on+4.75n} 1n 1n 44n 200n)
 raz az_s az 200
 
-xdut pix out fr fi cl shr sh strobe az vcl vref vcal iref code4 code3 code2 code1 code0 test en cmp rst_n vdda vdrv vddd 0 urbcds
 cadc out 0 2p
 ccmp cmp 0 10f
 
