@@ -15,7 +15,7 @@ unexport TEMP
 
 -include layout/layout.mk
 
-.PHONY: all netlists rtl typ cal inl noise buffer comp logic model lambda-sweep flow plots test signoff clean crossings
+.PHONY: all netlists rtl typ cal inl noise buffer comp logic model lambda-sweep flow plots test signoff clean crossings noise-time
 
 all: netlists rtl build/overstress/probes.sp build/core/core.spice build/core/channel_core.spice layout
 
@@ -105,6 +105,13 @@ plots: all
 	$(PYTHON) scripts/plots.py waveform build/plots/waveform doc/waveform.png
 	$(PYTHON) scripts/plots.py gain-code doc/gain_code.png $(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/model.$(corner)/spec/model/$(corner))
 	$(PYTHON) scripts/plots.py layout build/layout/core.gds doc/layout.png
+
+# the noise estimate against a seeded transient of the chain at the slow corner, outside CI
+noise-time: all
+	rm -rf build/noise_time
+	signoff sim signoff/noise_time.toml noise_time --corner slow --samples 0 -j 1 --out build/noise_time/run
+	$(PYTHON) -m model.noise_time record --run build/noise_time/run/spec/noise_time/slow/noise_time.json \
+	  --doc doc/noise_time.md --command "make noise-time"
 
 # the search logic through the kit's stock OpenROAD flow, RTL to routed GDS
 flow:
