@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import channel, noise, window
+from model import channel, noise
 
 PIXEL = 200e-9
 STEP = 0.5e-9
@@ -25,7 +25,8 @@ RUNS = 3
 SETTLE_PIXELS = 40
 PIXELS = 260
 SAMPLE = 56e-9
-# window rises 50 ns after the supplies reach their level; the first pixels settle the bias lines
+# the sources start with the first pixel after the supply ramp; the first SETTLE_PIXELS are not read, since the
+# follower's filtered bias takes several microseconds to settle
 START = 1e-6
 CONFIDENCE = 0.95
 Z_CONFIDENCE = 1.959964
