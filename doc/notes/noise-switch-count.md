@@ -32,7 +32,7 @@ The buffer's input pair still gives about 17 uV each to the follower term, throu
 ## Check in the time domain
 `make noise-time` runs the transistor chain at slow and the calibrated code on dark pixels with seeded equivalent sources at each block's input, sized from .noise of the same circuit (the follower and buffer sources from their input-referred spectra, the NMOS follower's from its output spectrum with the string's 4kTR added) and from the kT/C of the capacitors that the estimate reads. The output is read at 56 ns of the next pixel and divided by the chain's gain. Its record is the noise time record (doc/noise_time.md).
 
-| figure, make noise-time on d49d0db's circuit | value |
+| figure, make noise-time on the circuit of 4981cfd | value |
 |---|---|
 | estimate of the same run, switches counted once | 187.1 uV |
 | time domain, input-referred | 184.0 uV |
