@@ -4,26 +4,28 @@ comp offset and supply current
 
 .param vcl=1.40 vcal=1.10 frame=400n
 
-* supplies and bias
-vdda vdda 0 {vdd}
+* supplies and bias; the drive rail comes from the array's regulator, which only sources current
+vdrv drive 0 {vdrv}
+rdrv drive vdrv 10
+cdrv vdrv 0 1n
 vddd vddd 0 {vddd}
 vssa vssa 0 0
-iib vdda ibias 10u
+iib ibias 0 10u
 
 * references and logic levels
 vhi hi 0 {vcl}
 rhi hi ref_hi 200
 vlo lo 0 {vcal}
 rlo lo ref_lo 200
-vtest tests 0 pulse({vdd} 0 199.5n 0.5n 0.5n 199.5n {frame})
+vtest tests 0 pulse({vdrv} 0 199n 1n 1n 199n {frame})
 rtest tests test 200
-ven ens 0 pwl(0 {vdd} 8.4u {vdd} 8.402u 0)
+ven ens 0 pwl(0 0 1n {vdrv} 8.4u {vdrv} 8.401u 0)
 ren ens en 200
 
 * clocks, one frame is a test pixel and the pixel that strobes it; test is high in the first
-vaz azs 0 pulse(0 {vdd} 5n 0.5n 0.5n 44.5n {frame})
+vaz azs 0 pulse(0 {vdrv} 5n 1n 1n 44n {frame})
 raz azs az 200
-vstrobe strobes 0 pulse(0 {vdd} 256n 0.5n 0.5n 3.5n {frame})
+vstrobe strobes 0 pulse(0 {vdrv} 256n 1n 1n 3n {frame})
 rstrobe strobes strobe 200
 
 * input step of base + k*inc in frame k, held from 192 to 262 ns
@@ -34,13 +36,10 @@ bin src 0 v = {vcl} - (v(base) + v(inc)*floor(time/{frame})) * v(shape)
 rin src inp 200
 cload inp 0 2p
 
-xcomp inp ref_hi ref_lo strobe az test en out ibias vdda vddd vssa comp
-* the input nodes start at vcl, as after an auto-zero; with az low they have no DC path,
-* and at slow the operating point otherwise falls back to a transient one
-.ic v(xcomp.xp)={vcl} v(xcomp.xn)={vcl}
+xcomp inp ref_hi ref_lo strobe az test en out ibias vdrv vddd vssa comp
 cout out 0 10f
 
-.save v(out) i(vdda)
+.save v(out) i(vdrv)
 
 .control
 set noaskquit
@@ -53,9 +52,9 @@ set complete = 1
 if length(v(out)) lt 46000
   set complete = 0
 end
-let idd = -mean(i(vdda)[2000,3999]) * 1e6
+let idd = -mean(i(vdrv)[2000,3999]) * 1e6
 set idd_on = "$&idd"
-let idd = -mean(i(vdda)[44000,45999]) * 1e6
+let idd = -mean(i(vdrv)[44000,45999]) * 1e6
 set idd_off = "$&idd"
 let k = 0
 let flips = 0

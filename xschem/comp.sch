@@ -13,63 +13,57 @@ C {devices/ipin.sym} -400 200 0 0 {name=l5 lab=test}
 C {devices/ipin.sym} -400 240 0 0 {name=l6 lab=en}
 C {devices/opin.sym} -400 280 0 0 {name=l7 lab=out}
 C {devices/ipin.sym} -400 320 0 0 {name=l8 lab=ibias}
-C {devices/iopin.sym} -400 360 0 0 {name=l9 lab=vdda}
+C {devices/iopin.sym} -400 360 0 0 {name=l9 lab=vdrv}
 C {devices/iopin.sym} -400 400 0 0 {name=l10 lab=vddd}
 C {devices/iopin.sym} -400 440 0 0 {name=l11 lab=vssa}
 T {bias and enable} 0 -110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MEN l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=p1 lab=ibias}
-C {devices/lab_pin.sym} 20 30 0 1 {name=p2 lab=nbias}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=p1 lab=pbias}
+C {devices/lab_pin.sym} 20 30 0 1 {name=p2 lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p3 lab=en}
 C {devices/lab_pin.sym} 20 0 0 1 {name=p4 lab=vssa}
-T {enable switch in the diode path} -30 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=MB0 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 -30 0 1 {name=p5 lab=nbias}
+T {enable switch between the diode and the sink} -30 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=MHI l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 -30 0 1 {name=p5 lab=ibias}
 C {devices/lab_pin.sym} 280 30 0 1 {name=p6 lab=vssa}
-C {devices/lab_pin.sym} 240 0 0 0 {name=p7 lab=nbias}
+C {devices/lab_pin.sym} 240 0 0 0 {name=p7 lab=enb}
 C {devices/lab_pin.sym} 280 0 0 1 {name=p8 lab=vssa}
-T {takes the 10 uA bias} 230 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MB1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 -30 0 1 {name=p9 lab=pbias}
+T {holds ibias low when disabled, so the sink draws nothing from vdrv} 230 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MHT l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 -30 0 1 {name=p9 lab=tail}
 C {devices/lab_pin.sym} 540 30 0 1 {name=p10 lab=vssa}
-C {devices/lab_pin.sym} 500 0 0 0 {name=p11 lab=nbias}
+C {devices/lab_pin.sym} 500 0 0 0 {name=p11 lab=enb}
 C {devices/lab_pin.sym} 540 0 0 1 {name=p12 lab=vssa}
-T {1:1 copy of MB0} 490 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MBD l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=p13 lab=nbias}
+T {holds the idle tail at ground, where the input pair is off, against the kick of the input dips} 490 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=MHT2 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 -30 0 1 {name=p13 lab=tail2}
 C {devices/lab_pin.sym} 800 30 0 1 {name=p14 lab=vssa}
 C {devices/lab_pin.sym} 760 0 0 0 {name=p15 lab=enb}
 C {devices/lab_pin.sym} 800 0 0 1 {name=p16 lab=vssa}
-T {mirror off when disabled} 750 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MPU l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=p17 lab=vdda}
-C {devices/lab_pin.sym} 1060 30 0 1 {name=p18 lab=ibias}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=p19 lab=en}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=p20 lab=vdda}
-T {parks ibias at vdda when disabled} 1010 50 0 0 0.15 0.15 {}
+T {same for the second stage} 750 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MP0 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=p21 lab=vdda}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=p21 lab=vdrv}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=p22 lab=pbias}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=p23 lab=pbias}
-C {devices/lab_pin.sym} 1320 0 0 1 {name=p24 lab=vdda}
-T {10 uA, 0.3 V overdrive} 1270 50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=p24 lab=vdrv}
+T {takes the 10 uA sink, 0.3 V overdrive} 1270 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=MPT l=2u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -30 0 1 {name=p25 lab=vdda}
+C {devices/lab_pin.sym} 1580 -30 0 1 {name=p25 lab=vdrv}
 C {devices/lab_pin.sym} 1580 30 0 1 {name=p26 lab=tail}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=p27 lab=pbias}
-C {devices/lab_pin.sym} 1580 0 0 1 {name=p28 lab=vdda}
+C {devices/lab_pin.sym} 1580 0 0 1 {name=p28 lab=vdrv}
 T {tail, 4 fingers of MP0 for 40 uA} 1530 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 0 0 0 {name=MPP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1840 -30 0 1 {name=p29 lab=vdda}
+C {devices/lab_pin.sym} 1840 -30 0 1 {name=p29 lab=vdrv}
 C {devices/lab_pin.sym} 1840 30 0 1 {name=p30 lab=pbias}
 C {devices/lab_pin.sym} 1800 0 0 0 {name=p31 lab=en}
-C {devices/lab_pin.sym} 1840 0 0 1 {name=p32 lab=vdda}
+C {devices/lab_pin.sym} 1840 0 0 1 {name=p32 lab=vdrv}
 T {tail off when disabled} 1790 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 0 0 0 {name=MENIP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -30 0 1 {name=p33 lab=vdda}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=p33 lab=vdrv}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=p34 lab=enb}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=p35 lab=en}
-C {devices/lab_pin.sym} 2100 0 0 1 {name=p36 lab=vdda}
+C {devices/lab_pin.sym} 2100 0 0 1 {name=p36 lab=vdrv}
 T {en inverter, rated lengths} 2050 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2340 0 0 0 {name=MENIN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2360 -30 0 1 {name=p37 lab=enb}
@@ -79,22 +73,22 @@ C {devices/lab_pin.sym} 2360 0 0 1 {name=p40 lab=vssa}
 T {rated length} 2310 50 0 0 0.15 0.15 {}
 T {auto-zero gating} 0 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MAZPA l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 1 {name=p41 lab=vdda}
+C {devices/lab_pin.sym} 20 230 0 1 {name=p41 lab=vdrv}
 C {devices/lab_pin.sym} 20 290 0 1 {name=p42 lab=azn}
 C {devices/lab_pin.sym} -20 260 0 0 {name=p43 lab=az}
-C {devices/lab_pin.sym} 20 260 0 1 {name=p44 lab=vdda}
+C {devices/lab_pin.sym} 20 260 0 1 {name=p44 lab=vdrv}
 T {az AND test AND en} -30 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 260 0 0 {name=MAZPB l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 230 0 1 {name=p45 lab=vdda}
+C {devices/lab_pin.sym} 280 230 0 1 {name=p45 lab=vdrv}
 C {devices/lab_pin.sym} 280 290 0 1 {name=p46 lab=azn}
 C {devices/lab_pin.sym} 240 260 0 0 {name=p47 lab=test}
-C {devices/lab_pin.sym} 280 260 0 1 {name=p48 lab=vdda}
+C {devices/lab_pin.sym} 280 260 0 1 {name=p48 lab=vdrv}
 T {rated length} 230 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 260 0 0 {name=MAZPC l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 230 0 1 {name=p49 lab=vdda}
+C {devices/lab_pin.sym} 540 230 0 1 {name=p49 lab=vdrv}
 C {devices/lab_pin.sym} 540 290 0 1 {name=p50 lab=azn}
 C {devices/lab_pin.sym} 500 260 0 0 {name=p51 lab=en}
-C {devices/lab_pin.sym} 540 260 0 1 {name=p52 lab=vdda}
+C {devices/lab_pin.sym} 540 260 0 1 {name=p52 lab=vdrv}
 T {rated length} 490 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 260 0 0 {name=MAZNA l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 230 0 1 {name=p53 lab=azn}
@@ -115,22 +109,34 @@ C {devices/lab_pin.sym} 1280 260 0 0 {name=p63 lab=en}
 C {devices/lab_pin.sym} 1320 260 0 1 {name=p64 lab=vssa}
 T {3 in series} 1270 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 260 0 0 {name=MAZIP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 230 0 1 {name=p65 lab=vdda}
+C {devices/lab_pin.sym} 1580 230 0 1 {name=p65 lab=vdrv}
 C {devices/lab_pin.sym} 1580 290 0 1 {name=p66 lab=azt}
 C {devices/lab_pin.sym} 1540 260 0 0 {name=p67 lab=azn}
-C {devices/lab_pin.sym} 1580 260 0 1 {name=p68 lab=vdda}
-T {drives the input resets} 1530 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 260 0 0 {name=MAZIN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 260 0 1 {name=p68 lab=vdrv}
+T {NAND of azn and en drives the input resets, high while disabled so that they hold xp and xn} 1530 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 260 0 0 {name=MAZIN l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 230 0 1 {name=p69 lab=azt}
-C {devices/lab_pin.sym} 1840 290 0 1 {name=p70 lab=vssa}
+C {devices/lab_pin.sym} 1840 290 0 1 {name=p70 lab=azi}
 C {devices/lab_pin.sym} 1800 260 0 0 {name=p71 lab=azn}
 C {devices/lab_pin.sym} 1840 260 0 1 {name=p72 lab=vssa}
-T {rated length} 1790 310 0 0 0.15 0.15 {}
+T {2 in series, twice as wide} 1790 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2000 0 0 {name=MAZIP2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1970 0 1 {name=p437 lab=vdrv}
+C {devices/lab_pin.sym} 1580 2030 0 1 {name=p438 lab=azt}
+C {devices/lab_pin.sym} 1540 2000 0 0 {name=p439 lab=en}
+C {devices/lab_pin.sym} 1580 2000 0 1 {name=p440 lab=vdrv}
+T {second input of the NAND} 1530 2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 2000 0 0 {name=MAZIN2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1970 0 1 {name=p441 lab=azi}
+C {devices/lab_pin.sym} 1840 2030 0 1 {name=p442 lab=vssa}
+C {devices/lab_pin.sym} 1800 2000 0 0 {name=p443 lab=en}
+C {devices/lab_pin.sym} 1840 2000 0 1 {name=p444 lab=vssa}
+T {2 in series} 1790 2050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 260 0 0 {name=MD1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2100 230 0 1 {name=p73 lab=vdda}
+C {devices/lab_pin.sym} 2100 230 0 1 {name=p73 lab=vdrv}
 C {devices/lab_pin.sym} 2100 290 0 1 {name=p74 lab=azd1}
 C {devices/lab_pin.sym} 2060 260 0 0 {name=p75 lab=azt}
-C {devices/lab_pin.sym} 2100 260 0 1 {name=p76 lab=vdda}
+C {devices/lab_pin.sym} 2100 260 0 1 {name=p76 lab=vdrv}
 T {delay so rnode moves after the resets open} 2050 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2340 260 0 0 {name=MD1N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2360 230 0 1 {name=p77 lab=azd1}
@@ -139,10 +145,10 @@ C {devices/lab_pin.sym} 2320 260 0 0 {name=p79 lab=azt}
 C {devices/lab_pin.sym} 2360 260 0 1 {name=p80 lab=vssa}
 T {rated length} 2310 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 260 0 0 {name=MD2P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 230 0 1 {name=p81 lab=vdda}
+C {devices/lab_pin.sym} 2620 230 0 1 {name=p81 lab=vdrv}
 C {devices/lab_pin.sym} 2620 290 0 1 {name=p82 lab=azd}
 C {devices/lab_pin.sym} 2580 260 0 0 {name=p83 lab=azd1}
-C {devices/lab_pin.sym} 2620 260 0 1 {name=p84 lab=vdda}
+C {devices/lab_pin.sym} 2620 260 0 1 {name=p84 lab=vdrv}
 T {drives MSH} 2570 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2860 260 0 0 {name=MD2N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 230 0 1 {name=p85 lab=azd}
@@ -151,10 +157,10 @@ C {devices/lab_pin.sym} 2840 260 0 0 {name=p87 lab=azd1}
 C {devices/lab_pin.sym} 2880 260 0 1 {name=p88 lab=vssa}
 T {rated length} 2830 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3120 260 0 0 {name=MD3P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3140 230 0 1 {name=p89 lab=vdda}
+C {devices/lab_pin.sym} 3140 230 0 1 {name=p89 lab=vdrv}
 C {devices/lab_pin.sym} 3140 290 0 1 {name=p90 lab=azdn}
 C {devices/lab_pin.sym} 3100 260 0 0 {name=p91 lab=azd}
-C {devices/lab_pin.sym} 3140 260 0 1 {name=p92 lab=vdda}
+C {devices/lab_pin.sym} 3140 260 0 1 {name=p92 lab=vdrv}
 T {drives MSL} 3090 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3380 260 0 0 {name=MD3N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3400 230 0 1 {name=p93 lab=azdn}
@@ -220,49 +226,49 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=MIP0 l=1u w=120u ng=6 m=1 model=s
 C {devices/lab_pin.sym} 20 750 0 1 {name=p127 lab=tail}
 C {devices/lab_pin.sym} 20 810 0 1 {name=p128 lab=dp}
 C {devices/lab_pin.sym} -20 780 0 0 {name=p129 lab=xp}
-C {devices/lab_pin.sym} 20 780 0 1 {name=p130 lab=tail}
+C {devices/lab_pin.sym} 20 780 0 1 {name=p130 lab=vdrv}
 T {one of 4 units a side, 480 um2 a side} -30 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 780 0 0 {name=MIP1 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 750 0 1 {name=p131 lab=tail}
 C {devices/lab_pin.sym} 280 810 0 1 {name=p132 lab=dp}
 C {devices/lab_pin.sym} 240 780 0 0 {name=p133 lab=xp}
-C {devices/lab_pin.sym} 280 780 0 1 {name=p134 lab=tail}
+C {devices/lab_pin.sym} 280 780 0 1 {name=p134 lab=vdrv}
 T {one of 4 units a side, 480 um2 a side} 230 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 780 0 0 {name=MIP2 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 750 0 1 {name=p135 lab=tail}
 C {devices/lab_pin.sym} 540 810 0 1 {name=p136 lab=dp}
 C {devices/lab_pin.sym} 500 780 0 0 {name=p137 lab=xp}
-C {devices/lab_pin.sym} 540 780 0 1 {name=p138 lab=tail}
+C {devices/lab_pin.sym} 540 780 0 1 {name=p138 lab=vdrv}
 T {one of 4 units a side, 480 um2 a side} 490 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 780 0 0 {name=MIP3 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 750 0 1 {name=p139 lab=tail}
 C {devices/lab_pin.sym} 800 810 0 1 {name=p140 lab=dp}
 C {devices/lab_pin.sym} 760 780 0 0 {name=p141 lab=xp}
-C {devices/lab_pin.sym} 800 780 0 1 {name=p142 lab=tail}
+C {devices/lab_pin.sym} 800 780 0 1 {name=p142 lab=vdrv}
 T {one of 4 units a side, 480 um2 a side} 750 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 780 0 0 {name=MIN0 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 750 0 1 {name=p143 lab=tail}
 C {devices/lab_pin.sym} 1060 810 0 1 {name=p144 lab=dn}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=p145 lab=xn}
-C {devices/lab_pin.sym} 1060 780 0 1 {name=p146 lab=tail}
+C {devices/lab_pin.sym} 1060 780 0 1 {name=p146 lab=vdrv}
 T {one of 4 units a side, 480 um2 a side} 1010 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 780 0 0 {name=MIN1 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 750 0 1 {name=p147 lab=tail}
 C {devices/lab_pin.sym} 1320 810 0 1 {name=p148 lab=dn}
 C {devices/lab_pin.sym} 1280 780 0 0 {name=p149 lab=xn}
-C {devices/lab_pin.sym} 1320 780 0 1 {name=p150 lab=tail}
+C {devices/lab_pin.sym} 1320 780 0 1 {name=p150 lab=vdrv}
 T {one of 4 units a side, 480 um2 a side} 1270 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 780 0 0 {name=MIN2 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 750 0 1 {name=p151 lab=tail}
 C {devices/lab_pin.sym} 1580 810 0 1 {name=p152 lab=dn}
 C {devices/lab_pin.sym} 1540 780 0 0 {name=p153 lab=xn}
-C {devices/lab_pin.sym} 1580 780 0 1 {name=p154 lab=tail}
+C {devices/lab_pin.sym} 1580 780 0 1 {name=p154 lab=vdrv}
 T {one of 4 units a side, 480 um2 a side} 1530 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 780 0 0 {name=MIN3 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 750 0 1 {name=p155 lab=tail}
 C {devices/lab_pin.sym} 1840 810 0 1 {name=p156 lab=dn}
 C {devices/lab_pin.sym} 1800 780 0 0 {name=p157 lab=xn}
-C {devices/lab_pin.sym} 1840 780 0 1 {name=p158 lab=tail}
+C {devices/lab_pin.sym} 1840 780 0 1 {name=p158 lab=vdrv}
 T {one of 4 units a side, 480 um2 a side} 1790 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 780 0 0 {name=MLP l=3u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 750 0 1 {name=p159 lab=dp}
@@ -290,58 +296,58 @@ C {devices/lab_pin.sym} 3380 810 0 0 {name=p176 lab=vssa}
 T {wire-load estimate} 3350 830 0 0 0.15 0.15 {}
 T {second stage} 0 930 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MPT2 l=2u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1010 0 1 {name=p177 lab=vdda}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=p177 lab=vdrv}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=p178 lab=tail2}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=p179 lab=pbias}
-C {devices/lab_pin.sym} 20 1040 0 1 {name=p180 lab=vdda}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=p180 lab=vdrv}
 T {tail, 4 fingers of MP0 for 40 uA} -30 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 1040 0 0 {name=MJA0 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 1010 0 1 {name=p181 lab=tail2}
 C {devices/lab_pin.sym} 280 1070 0 1 {name=p182 lab=ea}
 C {devices/lab_pin.sym} 240 1040 0 0 {name=p183 lab=dn}
-C {devices/lab_pin.sym} 280 1040 0 1 {name=p184 lab=tail2}
+C {devices/lab_pin.sym} 280 1040 0 1 {name=p184 lab=vdrv}
 T {one of 4 units a side, small since its offset is stored} 230 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 1040 0 0 {name=MJA1 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 1010 0 1 {name=p185 lab=tail2}
 C {devices/lab_pin.sym} 540 1070 0 1 {name=p186 lab=ea}
 C {devices/lab_pin.sym} 500 1040 0 0 {name=p187 lab=dn}
-C {devices/lab_pin.sym} 540 1040 0 1 {name=p188 lab=tail2}
+C {devices/lab_pin.sym} 540 1040 0 1 {name=p188 lab=vdrv}
 T {one of 4 units a side, small since its offset is stored} 490 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 1040 0 0 {name=MJA2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 1010 0 1 {name=p189 lab=tail2}
 C {devices/lab_pin.sym} 800 1070 0 1 {name=p190 lab=ea}
 C {devices/lab_pin.sym} 760 1040 0 0 {name=p191 lab=dn}
-C {devices/lab_pin.sym} 800 1040 0 1 {name=p192 lab=tail2}
+C {devices/lab_pin.sym} 800 1040 0 1 {name=p192 lab=vdrv}
 T {one of 4 units a side, small since its offset is stored} 750 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1040 0 0 {name=MJA3 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1010 0 1 {name=p193 lab=tail2}
 C {devices/lab_pin.sym} 1060 1070 0 1 {name=p194 lab=ea}
 C {devices/lab_pin.sym} 1020 1040 0 0 {name=p195 lab=dn}
-C {devices/lab_pin.sym} 1060 1040 0 1 {name=p196 lab=tail2}
+C {devices/lab_pin.sym} 1060 1040 0 1 {name=p196 lab=vdrv}
 T {one of 4 units a side, small since its offset is stored} 1010 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1040 0 0 {name=MJB0 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1010 0 1 {name=p197 lab=tail2}
 C {devices/lab_pin.sym} 1320 1070 0 1 {name=p198 lab=eb}
 C {devices/lab_pin.sym} 1280 1040 0 0 {name=p199 lab=dp}
-C {devices/lab_pin.sym} 1320 1040 0 1 {name=p200 lab=tail2}
+C {devices/lab_pin.sym} 1320 1040 0 1 {name=p200 lab=vdrv}
 T {one of 4 units a side, small since its offset is stored} 1270 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1040 0 0 {name=MJB1 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1010 0 1 {name=p201 lab=tail2}
 C {devices/lab_pin.sym} 1580 1070 0 1 {name=p202 lab=eb}
 C {devices/lab_pin.sym} 1540 1040 0 0 {name=p203 lab=dp}
-C {devices/lab_pin.sym} 1580 1040 0 1 {name=p204 lab=tail2}
+C {devices/lab_pin.sym} 1580 1040 0 1 {name=p204 lab=vdrv}
 T {one of 4 units a side, small since its offset is stored} 1530 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1040 0 0 {name=MJB2 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1010 0 1 {name=p205 lab=tail2}
 C {devices/lab_pin.sym} 1840 1070 0 1 {name=p206 lab=eb}
 C {devices/lab_pin.sym} 1800 1040 0 0 {name=p207 lab=dp}
-C {devices/lab_pin.sym} 1840 1040 0 1 {name=p208 lab=tail2}
+C {devices/lab_pin.sym} 1840 1040 0 1 {name=p208 lab=vdrv}
 T {one of 4 units a side, small since its offset is stored} 1790 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1040 0 0 {name=MJB3 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1010 0 1 {name=p209 lab=tail2}
 C {devices/lab_pin.sym} 2100 1070 0 1 {name=p210 lab=eb}
 C {devices/lab_pin.sym} 2060 1040 0 0 {name=p211 lab=dp}
-C {devices/lab_pin.sym} 2100 1040 0 1 {name=p212 lab=tail2}
+C {devices/lab_pin.sym} 2100 1040 0 1 {name=p212 lab=vdrv}
 T {one of 4 units a side, small since its offset is stored} 2050 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2340 1040 0 0 {name=MLA l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2360 1010 0 1 {name=p213 lab=ea}
@@ -368,17 +374,17 @@ C {devices/lab_pin.sym} 3380 1010 0 0 {name=p225 lab=tail2}
 C {devices/lab_pin.sym} 3380 1070 0 0 {name=p226 lab=vssa}
 T {wire-load estimate} 3350 1090 0 0 0.15 0.15 {}
 T {strobe gating and latch} 0 1190 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MSTPA l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1270 0 1 {name=p227 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MSTPA l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=p227 lab=vdrv}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=p228 lab=stbn}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=p229 lab=strobe}
-C {devices/lab_pin.sym} 20 1300 0 1 {name=p230 lab=vdda}
-T {strobe AND en AND NOT test: no decision fires in a test pixel, whose kickback would stay on the floating inputs} -30 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1300 0 0 {name=MSTPB l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 1270 0 1 {name=p231 lab=vdda}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=p230 lab=vdrv}
+T {strobe AND en AND NOT test: no decision fires in a test pixel, whose kickback would stay on the floating inputs; pull-ups 1 um so that the latch reset does not kick sb below ground} -30 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1300 0 0 {name=MSTPB l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1270 0 1 {name=p231 lab=vdrv}
 C {devices/lab_pin.sym} 280 1330 0 1 {name=p232 lab=stbn}
 C {devices/lab_pin.sym} 240 1300 0 0 {name=p233 lab=en}
-C {devices/lab_pin.sym} 280 1300 0 1 {name=p234 lab=vdda}
+C {devices/lab_pin.sym} 280 1300 0 1 {name=p234 lab=vdrv}
 T {rated length} 230 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1300 0 0 {name=MSTNA l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 1270 0 1 {name=p235 lab=stbn}
@@ -389,86 +395,86 @@ T {2 in series} 490 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1300 0 0 {name=MSTNB l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 1270 0 1 {name=p239 lab=stm}
 C {devices/lab_pin.sym} 800 1330 0 1 {name=p240 lab=stm2}
-C {devices/lab_pin.sym} 760 1300 0 0 {name=p241 lab=en}
+C {devices/lab_pin.sym} 760 1300 0 0 {name=p241 lab=testb}
 C {devices/lab_pin.sym} 800 1300 0 1 {name=p242 lab=vssa}
 T {2 in series} 750 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1300 0 0 {name=MT l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1270 0 1 {name=p243 lab=vdda}
+C {devices/lab_pin.sym} 1060 1270 0 1 {name=p243 lab=vdrv}
 C {devices/lab_pin.sym} 1060 1330 0 1 {name=p244 lab=lt}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=p245 lab=stbn}
-C {devices/lab_pin.sym} 1060 1300 0 1 {name=p246 lab=vdda}
+C {devices/lab_pin.sym} 1060 1300 0 1 {name=p246 lab=vdrv}
 T {sized for the decision time at slow, 85 C} 1010 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1300 0 0 {name=MI1a l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1270 0 1 {name=p247 lab=lt}
 C {devices/lab_pin.sym} 1320 1330 0 1 {name=p248 lab=qa}
 C {devices/lab_pin.sym} 1280 1300 0 0 {name=p249 lab=ga}
-C {devices/lab_pin.sym} 1320 1300 0 1 {name=p250 lab=vdda}
+C {devices/lab_pin.sym} 1320 1300 0 1 {name=p250 lab=vdrv}
 T {one of 4 units a side, L = 2 um against the length spread} 1270 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1300 0 0 {name=MI1b l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1270 0 1 {name=p251 lab=lt}
 C {devices/lab_pin.sym} 1580 1330 0 1 {name=p252 lab=qa}
 C {devices/lab_pin.sym} 1540 1300 0 0 {name=p253 lab=ga}
-C {devices/lab_pin.sym} 1580 1300 0 1 {name=p254 lab=vdda}
+C {devices/lab_pin.sym} 1580 1300 0 1 {name=p254 lab=vdrv}
 T {one of 4 units a side, L = 2 um against the length spread} 1530 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1300 0 0 {name=MI1c l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1270 0 1 {name=p255 lab=lt}
 C {devices/lab_pin.sym} 1840 1330 0 1 {name=p256 lab=qa}
 C {devices/lab_pin.sym} 1800 1300 0 0 {name=p257 lab=ga}
-C {devices/lab_pin.sym} 1840 1300 0 1 {name=p258 lab=vdda}
+C {devices/lab_pin.sym} 1840 1300 0 1 {name=p258 lab=vdrv}
 T {one of 4 units a side, L = 2 um against the length spread} 1790 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1300 0 0 {name=MI1d l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1270 0 1 {name=p259 lab=lt}
 C {devices/lab_pin.sym} 2100 1330 0 1 {name=p260 lab=qa}
 C {devices/lab_pin.sym} 2060 1300 0 0 {name=p261 lab=ga}
-C {devices/lab_pin.sym} 2100 1300 0 1 {name=p262 lab=vdda}
+C {devices/lab_pin.sym} 2100 1300 0 1 {name=p262 lab=vdrv}
 T {one of 4 units a side, L = 2 um against the length spread} 2050 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2340 1300 0 0 {name=MI2a l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2360 1270 0 1 {name=p263 lab=lt}
 C {devices/lab_pin.sym} 2360 1330 0 1 {name=p264 lab=qb}
 C {devices/lab_pin.sym} 2320 1300 0 0 {name=p265 lab=gb}
-C {devices/lab_pin.sym} 2360 1300 0 1 {name=p266 lab=vdda}
+C {devices/lab_pin.sym} 2360 1300 0 1 {name=p266 lab=vdrv}
 T {one of 4 units a side, L = 2 um against the length spread} 2310 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1300 0 0 {name=MI2b l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 1270 0 1 {name=p267 lab=lt}
 C {devices/lab_pin.sym} 2620 1330 0 1 {name=p268 lab=qb}
 C {devices/lab_pin.sym} 2580 1300 0 0 {name=p269 lab=gb}
-C {devices/lab_pin.sym} 2620 1300 0 1 {name=p270 lab=vdda}
+C {devices/lab_pin.sym} 2620 1300 0 1 {name=p270 lab=vdrv}
 T {one of 4 units a side, L = 2 um against the length spread} 2570 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2860 1300 0 0 {name=MI2c l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 1270 0 1 {name=p271 lab=lt}
 C {devices/lab_pin.sym} 2880 1330 0 1 {name=p272 lab=qb}
 C {devices/lab_pin.sym} 2840 1300 0 0 {name=p273 lab=gb}
-C {devices/lab_pin.sym} 2880 1300 0 1 {name=p274 lab=vdda}
+C {devices/lab_pin.sym} 2880 1300 0 1 {name=p274 lab=vdrv}
 T {one of 4 units a side, L = 2 um against the length spread} 2830 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3120 1300 0 0 {name=MI2d l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3140 1270 0 1 {name=p275 lab=lt}
 C {devices/lab_pin.sym} 3140 1330 0 1 {name=p276 lab=qb}
 C {devices/lab_pin.sym} 3100 1300 0 0 {name=p277 lab=gb}
-C {devices/lab_pin.sym} 3140 1300 0 1 {name=p278 lab=vdda}
+C {devices/lab_pin.sym} 3140 1300 0 1 {name=p278 lab=vdrv}
 T {one of 4 units a side, L = 2 um against the length spread} 3090 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3380 1300 0 0 {name=MC1a l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3400 1270 0 1 {name=p279 lab=qa}
 C {devices/lab_pin.sym} 3400 1330 0 1 {name=p280 lab=sa}
 C {devices/lab_pin.sym} 3360 1300 0 0 {name=p281 lab=sb}
-C {devices/lab_pin.sym} 3400 1300 0 1 {name=p282 lab=vdda}
+C {devices/lab_pin.sym} 3400 1300 0 1 {name=p282 lab=vdrv}
 T {one of 2 units, cross-coupled} 3350 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3640 1300 0 0 {name=MC1b l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3660 1270 0 1 {name=p283 lab=qa}
 C {devices/lab_pin.sym} 3660 1330 0 1 {name=p284 lab=sa}
 C {devices/lab_pin.sym} 3620 1300 0 0 {name=p285 lab=sb}
-C {devices/lab_pin.sym} 3660 1300 0 1 {name=p286 lab=vdda}
+C {devices/lab_pin.sym} 3660 1300 0 1 {name=p286 lab=vdrv}
 T {one of 2 units, cross-coupled} 3610 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1300 0 0 {name=MC2a l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3920 1270 0 1 {name=p287 lab=qb}
 C {devices/lab_pin.sym} 3920 1330 0 1 {name=p288 lab=sb}
 C {devices/lab_pin.sym} 3880 1300 0 0 {name=p289 lab=sa}
-C {devices/lab_pin.sym} 3920 1300 0 1 {name=p290 lab=vdda}
+C {devices/lab_pin.sym} 3920 1300 0 1 {name=p290 lab=vdrv}
 T {one of 2 units, cross-coupled} 3870 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4160 1300 0 0 {name=MC2b l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4180 1270 0 1 {name=p291 lab=qb}
 C {devices/lab_pin.sym} 4180 1330 0 1 {name=p292 lab=sb}
 C {devices/lab_pin.sym} 4140 1300 0 0 {name=p293 lab=sa}
-C {devices/lab_pin.sym} 4180 1300 0 1 {name=p294 lab=vdda}
+C {devices/lab_pin.sym} 4180 1300 0 1 {name=p294 lab=vdrv}
 T {one of 2 units, cross-coupled} 4130 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4420 1300 0 0 {name=MN1 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4440 1270 0 1 {name=p295 lab=sa}
@@ -516,10 +522,10 @@ C {devices/lab_pin.sym} 6240 1330 0 0 {name=p322 lab=vssa}
 T {wire-load estimate} 6210 1350 0 0 0.15 0.15 {}
 T {output latch and level} 0 1450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MBAP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=p323 lab=vdda}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=p323 lab=vdrv}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=p324 lab=san}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=p325 lab=sa}
-C {devices/lab_pin.sym} 20 1560 0 1 {name=p326 lab=vdda}
+C {devices/lab_pin.sym} 20 1560 0 1 {name=p326 lab=vdrv}
 T {buffer, the SR state must not load sa} -30 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1560 0 0 {name=MBAN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 1530 0 1 {name=p327 lab=san}
@@ -528,10 +534,10 @@ C {devices/lab_pin.sym} 240 1560 0 0 {name=p329 lab=sa}
 C {devices/lab_pin.sym} 280 1560 0 1 {name=p330 lab=vssa}
 T {rated length} 230 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 1560 0 0 {name=MBBP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 1530 0 1 {name=p331 lab=vdda}
+C {devices/lab_pin.sym} 540 1530 0 1 {name=p331 lab=vdrv}
 C {devices/lab_pin.sym} 540 1590 0 1 {name=p332 lab=sbn}
 C {devices/lab_pin.sym} 500 1560 0 0 {name=p333 lab=sb}
-C {devices/lab_pin.sym} 540 1560 0 1 {name=p334 lab=vdda}
+C {devices/lab_pin.sym} 540 1560 0 1 {name=p334 lab=vdrv}
 T {buffer, the SR state must not load sb} 490 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1560 0 0 {name=MBBN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 1530 0 1 {name=p335 lab=sbn}
@@ -540,10 +546,10 @@ C {devices/lab_pin.sym} 760 1560 0 0 {name=p337 lab=sb}
 C {devices/lab_pin.sym} 800 1560 0 1 {name=p338 lab=vssa}
 T {rated length} 750 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1560 0 0 {name=MCAP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1530 0 1 {name=p339 lab=vdda}
+C {devices/lab_pin.sym} 1060 1530 0 1 {name=p339 lab=vdrv}
 C {devices/lab_pin.sym} 1060 1590 0 1 {name=p340 lab=sap}
 C {devices/lab_pin.sym} 1020 1560 0 0 {name=p341 lab=san}
-C {devices/lab_pin.sym} 1060 1560 0 1 {name=p342 lab=vdda}
+C {devices/lab_pin.sym} 1060 1560 0 1 {name=p342 lab=vdrv}
 T {second buffer} 1010 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1560 0 0 {name=MCAN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1530 0 1 {name=p343 lab=sap}
@@ -552,10 +558,10 @@ C {devices/lab_pin.sym} 1280 1560 0 0 {name=p345 lab=san}
 C {devices/lab_pin.sym} 1320 1560 0 1 {name=p346 lab=vssa}
 T {rated length} 1270 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1560 0 0 {name=MCBP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1530 0 1 {name=p347 lab=vdda}
+C {devices/lab_pin.sym} 1580 1530 0 1 {name=p347 lab=vdrv}
 C {devices/lab_pin.sym} 1580 1590 0 1 {name=p348 lab=sbp}
 C {devices/lab_pin.sym} 1540 1560 0 0 {name=p349 lab=sbn}
-C {devices/lab_pin.sym} 1580 1560 0 1 {name=p350 lab=vdda}
+C {devices/lab_pin.sym} 1580 1560 0 1 {name=p350 lab=vdrv}
 T {second buffer} 1530 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1560 0 0 {name=MCBN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1530 0 1 {name=p351 lab=sbp}
@@ -564,22 +570,22 @@ C {devices/lab_pin.sym} 1800 1560 0 0 {name=p353 lab=sbn}
 C {devices/lab_pin.sym} 1840 1560 0 1 {name=p354 lab=vssa}
 T {rated length} 1790 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1560 0 0 {name=MSQPA l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1530 0 1 {name=p355 lab=vdda}
+C {devices/lab_pin.sym} 2100 1530 0 1 {name=p355 lab=vdrv}
 C {devices/lab_pin.sym} 2100 1590 0 1 {name=p356 lab=sqm}
-C {devices/lab_pin.sym} 2060 1560 0 0 {name=p357 lab=sbp}
-C {devices/lab_pin.sym} 2100 1560 0 1 {name=p358 lab=vdda}
-T {holds the decision, cleared by en low} 2050 1610 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2060 1560 0 0 {name=p357 lab=enb}
+C {devices/lab_pin.sym} 2100 1560 0 1 {name=p358 lab=vdrv}
+T {holds the decision, cleared by en low, enb at the top so that the enable edge lands on a node next to low gates} 2050 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2340 1560 0 0 {name=MSQPB l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2360 1530 0 1 {name=p359 lab=sqm}
 C {devices/lab_pin.sym} 2360 1590 0 1 {name=p360 lab=sqm2}
-C {devices/lab_pin.sym} 2320 1560 0 0 {name=p361 lab=enb}
-C {devices/lab_pin.sym} 2360 1560 0 1 {name=p362 lab=vdda}
+C {devices/lab_pin.sym} 2320 1560 0 0 {name=p361 lab=sbp}
+C {devices/lab_pin.sym} 2360 1560 0 1 {name=p362 lab=vdrv}
 T {3 in series} 2310 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1560 0 0 {name=MSQPC l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 1530 0 1 {name=p363 lab=sqm2}
 C {devices/lab_pin.sym} 2620 1590 0 1 {name=p364 lab=q}
 C {devices/lab_pin.sym} 2580 1560 0 0 {name=p365 lab=qn}
-C {devices/lab_pin.sym} 2620 1560 0 1 {name=p366 lab=vdda}
+C {devices/lab_pin.sym} 2620 1560 0 1 {name=p366 lab=vdrv}
 T {3 in series} 2570 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2860 1560 0 0 {name=MSQNA l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 1530 0 1 {name=p367 lab=q}
@@ -599,17 +605,17 @@ C {devices/lab_pin.sym} 3400 1590 0 1 {name=p376 lab=vssa}
 C {devices/lab_pin.sym} 3360 1560 0 0 {name=p377 lab=qn}
 C {devices/lab_pin.sym} 3400 1560 0 1 {name=p378 lab=vssa}
 T {rated length} 3350 1610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3640 1560 0 0 {name=MSNPA l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3660 1530 0 1 {name=p379 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 1560 0 0 {name=MSNPA l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3660 1530 0 1 {name=p379 lab=vdrv}
 C {devices/lab_pin.sym} 3660 1590 0 1 {name=p380 lab=snm}
 C {devices/lab_pin.sym} 3620 1560 0 0 {name=p381 lab=sap}
-C {devices/lab_pin.sym} 3660 1560 0 1 {name=p382 lab=vdda}
-T {holds the decision} 3610 1610 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 3660 1560 0 1 {name=p382 lab=vdrv}
+T {holds the decision, 6 um like MSQPA, whose load keeps sap from overshooting vdrv} 3610 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3900 1560 0 0 {name=MSNPB l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3920 1530 0 1 {name=p383 lab=snm}
 C {devices/lab_pin.sym} 3920 1590 0 1 {name=p384 lab=qn}
 C {devices/lab_pin.sym} 3880 1560 0 0 {name=p385 lab=q}
-C {devices/lab_pin.sym} 3920 1560 0 1 {name=p386 lab=vdda}
+C {devices/lab_pin.sym} 3920 1560 0 1 {name=p386 lab=vdrv}
 T {2 in series} 3870 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4160 1560 0 0 {name=MSNNA l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4180 1530 0 1 {name=p387 lab=qn}
@@ -639,23 +645,23 @@ C {sg13g2_pr/cap_cpara.sym} 5200 1560 0 0 {name=CWO model=cparasitic C=5f spicep
 C {devices/lab_pin.sym} 5200 1530 0 0 {name=p403 lab=out}
 C {devices/lab_pin.sym} 5200 1590 0 0 {name=p404 lab=vssa}
 T {wire-load estimate} 5170 1610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MSTPC l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=p405 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=MSTPC l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 1 {name=p405 lab=vdrv}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=p406 lab=stbn}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=p407 lab=testb}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=p408 lab=vdda}
+C {devices/lab_pin.sym} 20 2000 0 1 {name=p408 lab=vdrv}
 T {third input of the strobe gate} -30 2050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 2000 0 0 {name=MSTNC l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 1970 0 1 {name=p409 lab=stm2}
 C {devices/lab_pin.sym} 280 2030 0 1 {name=p410 lab=vssa}
-C {devices/lab_pin.sym} 240 2000 0 0 {name=p411 lab=testb}
+C {devices/lab_pin.sym} 240 2000 0 0 {name=p411 lab=en}
 C {devices/lab_pin.sym} 280 2000 0 1 {name=p412 lab=vssa}
-T {3 in series} 230 2050 0 0 0.15 0.15 {}
+T {3 in series, en at the bottom so that no enabled gate sits beside a node that the strobe and test edges kick below ground} 230 2050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 2000 0 0 {name=MTBP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 1970 0 1 {name=p413 lab=vdda}
+C {devices/lab_pin.sym} 540 1970 0 1 {name=p413 lab=vdrv}
 C {devices/lab_pin.sym} 540 2030 0 1 {name=p414 lab=testb}
 C {devices/lab_pin.sym} 500 2000 0 0 {name=p415 lab=test}
-C {devices/lab_pin.sym} 540 2000 0 1 {name=p416 lab=vdda}
+C {devices/lab_pin.sym} 540 2000 0 1 {name=p416 lab=vdrv}
 T {test inverted} 490 2050 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 2000 0 0 {name=MTBN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 1970 0 1 {name=p417 lab=testb}
