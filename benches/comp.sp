@@ -37,6 +37,8 @@ rin src inp 200
 cload inp 0 2p
 
 xcomp inp ref_hi ref_lo strobe az test en out ibias vdrv vddd vssa comp
+* the input nodes start at vcl, as after an auto-zero; while disabled they keep only their capacitors
+.ic v(xcomp.xp)={vcl} v(xcomp.xn)={vcl}
 cout out 0 10f
 
 .save v(out) i(vdrv)

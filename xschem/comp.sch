@@ -188,13 +188,13 @@ T {2 pF like the load on inp, keeps kickback common mode} 750 570 0 0 0.15 0.15 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 520 0 0 {name=MRP l=0.6u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 490 0 1 {name=p105 lab=xp}
 C {devices/lab_pin.sym} 1060 550 0 1 {name=p106 lab=ref_hi}
-C {devices/lab_pin.sym} 1020 520 0 0 {name=p107 lab=azt}
+C {devices/lab_pin.sym} 1020 520 0 0 {name=p107 lab=azr}
 C {devices/lab_pin.sym} 1060 520 0 1 {name=p108 lab=vssa}
 T {input reset, settles within az at slow} 1010 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 520 0 0 {name=MRN l=0.6u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 490 0 1 {name=p109 lab=xn}
 C {devices/lab_pin.sym} 1320 550 0 1 {name=p110 lab=ref_hi}
-C {devices/lab_pin.sym} 1280 520 0 0 {name=p111 lab=azt}
+C {devices/lab_pin.sym} 1280 520 0 0 {name=p111 lab=azr}
 C {devices/lab_pin.sym} 1320 520 0 1 {name=p112 lab=vssa}
 T {matches MRP} 1270 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 520 0 0 {name=MSH l=0.6u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -697,3 +697,14 @@ C {sg13g2_pr/cap_cpara.sym} 7800 1300 0 0 {name=CWGB model=cparasitic C=10f spic
 C {devices/lab_pin.sym} 7800 1270 0 0 {name=p435 lab=gb}
 C {devices/lab_pin.sym} 7800 1330 0 0 {name=p436 lab=vssa}
 T {wire-load estimate} 7770 1350 0 0 0.15 0.15 {}
+T {input reset gate, az AND test AND en; it stays low while disabled, so xp and xn keep only their capacitors: held to ref_hi through the reset switches they loaded out through CIN and raised the chain's crosstalk at slow from 0.05 to 1.8 mV} 2200 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2000 0 0 {name=MAZRP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 1970 0 1 {name=p900 lab=vdrv}
+C {devices/lab_pin.sym} 2180 2000 0 0 {name=p901 lab=azn}
+C {devices/lab_pin.sym} 2220 2030 0 1 {name=p902 lab=azr}
+C {devices/lab_pin.sym} 2220 2000 0 1 {name=p903 lab=vdrv}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2000 0 0 {name=MAZRN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1970 0 1 {name=p904 lab=azr}
+C {devices/lab_pin.sym} 2380 2000 0 0 {name=p905 lab=azn}
+C {devices/lab_pin.sym} 2420 2030 0 1 {name=p906 lab=vssa}
+C {devices/lab_pin.sym} 2420 2000 0 1 {name=p907 lab=vssa}
