@@ -21,14 +21,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MP1 l=0.5u w=8u ng=1 m=1 model
 C {devices/lab_pin.sym} 620 -230 0 1 {name=p9 lab=in}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=p10 lab=shb}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=p11 lab=out}
-C {devices/lab_pin.sym} 620 -200 0 1 {name=p12 lab=vdrv}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=p12 lab=in}
 T {hold reset to vcl, 10 tau within the 10 ns pulse} 800 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MN2 l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=p13 lab=vcl}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=p14 lab=shrd}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=p15 lab=out}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=p16 lab=vssa}
-T {drivers of the hold switch on the drive rail; the pmos of the switch has its well there too, since vdrv drives its gate} 0 0 0 0 0.2 0.2 {}
+T {drivers of the hold switch on the drive rail; the pmos of the switch has its own well on its input, since a well on vdrv was forward-biased by the held node when vdda rises first (0.69 V at fast)} 0 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MP2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=p17 lab=vdrv}
 C {devices/lab_pin.sym} -20 100 0 0 {name=p18 lab=sh}

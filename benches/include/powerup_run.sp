@@ -54,11 +54,19 @@ ccmp cmp 0 10f
 .save i(vdda) i(vdrv_src) i(vddd)
 
 * every supply's current, positive as delivered, over the ramps and over the clocked pixels after them
-.meas tran vdda_min_ua min par('-i(vdda)*1e6') from=0 to=6u
-.meas tran vdda_max_ua max par('-i(vdda)*1e6') from=0 to=6u
-.meas tran vdrv_min_ua min par('-i(vdrv_src)*1e6') from=0 to=6u
-.meas tran vdrv_max_ua max par('-i(vdrv_src)*1e6') from=0 to=6u
-.meas tran vdrv_idle_ua avg par('-i(vdrv_src)*1e6') from=4u to=4.5u
-.meas tran vdrv_clocked_ua avg par('-i(vdrv_src)*1e6') from=5.2u to=6u
-.meas tran vddd_min_ua min par('-i(vddd)*1e6') from=0 to=6u
-.meas tran vddd_max_ua max par('-i(vddd)*1e6') from=0 to=6u
+.meas tran vdda_in max i(vdda) from=0 to=6u
+.meas tran vdda_out min i(vdda) from=0 to=6u
+.meas tran vdrv_in max i(vdrv_src) from=0 to=6u
+.meas tran vdrv_out min i(vdrv_src) from=0 to=6u
+.meas tran vdrv_idle avg i(vdrv_src) from=4u to=4.5u
+.meas tran vdrv_clocked avg i(vdrv_src) from=5.2u to=6u
+.meas tran vddd_in max i(vddd) from=0 to=6u
+.meas tran vddd_out min i(vddd) from=0 to=6u
+.meas tran vdda_min_ua param='-vdda_in*1e6'
+.meas tran vdda_max_ua param='-vdda_out*1e6'
+.meas tran vdrv_min_ua param='-vdrv_in*1e6'
+.meas tran vdrv_max_ua param='-vdrv_out*1e6'
+.meas tran vdrv_idle_ua param='-vdrv_idle*1e6'
+.meas tran vdrv_clocked_ua param='-vdrv_clocked*1e6'
+.meas tran vddd_min_ua param='-vddd_in*1e6'
+.meas tran vddd_max_ua param='-vddd_out*1e6'
