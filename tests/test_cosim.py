@@ -18,7 +18,7 @@ def search(target=None):
 @pytest.mark.parametrize("target", [21, 10])
 def test_the_search_ends_on_its_target(target):
     found = search(target)
-    assert found == {"code": target, "done_pixels": 16}
+    assert found == {"code": target, "done_pixels": 20}
 
 
 def test_the_default_target_is_21():

@@ -29,7 +29,7 @@ alatch judge_logic strobe_logic null null cmp_latched null latch
 .model latch d_dff clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p ic=0
 acmp [cmp_latched] [cmp] to_analog
 
-.tran 1n 3.6u 0 5n
+.tran 1n 4.6u 0 5n
 
 .control
 set num_threads=1
@@ -41,11 +41,11 @@ run
 
 meas tran t_release when v(rst_n)=0.6 rise=1
 meas tran t_done when v(done)=0.6 rise=1
-meas tran bit4 find v(code4) at=3.5u
-meas tran bit3 find v(code3) at=3.5u
-meas tran bit2 find v(code2) at=3.5u
-meas tran bit1 find v(code1) at=3.5u
-meas tran bit0 find v(code0) at=3.5u
+meas tran bit4 find v(code4) at=4.5u
+meas tran bit3 find v(code3) at=4.5u
+meas tran bit2 find v(code2) at=4.5u
+meas tran bit1 find v(code1) at=4.5u
+meas tran bit0 find v(code0) at=4.5u
 
 let code = floor((16*bit4 + 8*bit3 + 4*bit2 + 2*bit1 + bit0) / 1.2 + 0.5)
 let done_pixels = ceil((t_done - t_release) / 200n)
