@@ -2,7 +2,7 @@
 
 urbcds is the column readout channel of an image sensor on IHP SG13G2. It reads one pixel every 200 ns (5 MS/s) by correlated double sampling with a reset RC lowpass, the improved CDS of Wey and Guggenbühl ("Low-noise charge detection in CCD image sensors", sections 4 and 5). The lowpass capacitor is emptied before the reference phase and again before the signal phase, so both phases start from the same state, frozen reset noise and pixel-to-pixel smear cancel, and the filter runs at a phase-to-time-constant ratio near 1.3 after trim instead of 5 (1.250 to 1.273 at the calibrated codes in the CI run of this work). At start-up the channel trims its own filter resistor with a 5-bit successive-approximation search, so that its gain is 0.5 V/V within 2% at every corner.
 
-Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or a cap_cmim capacitor of the kit. The search logic runs on the 1.2 V supply.
+Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or a cap_cmim capacitor of the kit. The followers, the buffer and the bias run on vdda (3.0 to 3.6 V). Every switch driver, every level shifter and the comparator run on the array's drive rail vdrv (3.1 V typical, at most 3.2 V and never above vdda), so that no gate sees more than the kit's 3.3 V rating at the top of the analog supply. The search logic runs on the 1.2 V supply.
 
 ```
  pixel (bench: 2.4 V reset, 0 to 0.6 V signal, 5 kOhm, 0.5 pF column)
@@ -10,10 +10,11 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
   sfn     NMOS follower in an isolated p-well, cascoded sink          150 uA
    |
   core    lpf   rppd string with 5-bit binary trim, window switch fi,
-   |            Cf = 2.0 pF, reset switch fr
+   |            Cf = 2.0 pF, reset switch fr, drivers on vdrv
    |      trim  complementary bypass switches, body on the follower side
-   |      lvlshift x5   1.2 V code to 3.3 V gates
-  sfp     PMOS follower in its own n-well, degenerated filtered source 300 uA
+   |      lvlshift x5   1.2 V code to vdrv gates
+  sfp     PMOS follower in its own n-well, degenerated filtered source 300 uA,
+   |      the filter bypassed while the logic's reset is held
    |
   core    clamp  Ccl = 5.5 pF, switch to vcl
    |
@@ -22,7 +23,8 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
   fcbuf   folded-cascode unity-gain buffer, 3 pF own load  --> out (2 pF ADC load)
    |
   comp    two-stage preamplifier with stored offsets, StrongARM latch,
-   |      calibration only  --> cal_sar (SystemVerilog) --> code[4:0]
+   |      on vdrv, calibration only, reference vref on a line of its own
+   |      --> cal_sar (SystemVerilog) --> code[4:0]
 ```
 
 ## Results
@@ -70,6 +72,9 @@ The crossings run (make crossings at commit 56ab5f3, doc/crossings.md) met every
 | `make flow` | the search logic through the kit's stock OpenROAD flow |
 | `make plots` | the datasheet's figures, drawn by scripts/plots.py |
 | `make crossings` | each block's shortest bench at the five crossings, outside CI, into doc/crossings.md |
+| `make startup` | each bias current at the calibration's first decision against its settled value, from zero supplies at slow_cold and fast, outside CI |
+| `make powerup` | power-up with vdda first and with vdrv first at slow and fast: every supply's current and the most forward junction of any transistor, outside CI |
+| `make noise-time` | the noise estimate against a seeded time-domain run of the chain at slow, outside CI, into doc/noise_time.md |
 | `make test` | the project's tests, then `signoff run` on signoff/urbcds_core.toml and signoff/urbcds.toml |
 
 `make test` is the test command, and CI runs it through `.ci/run`, which installs the Python modules listed in requirements.txt. A whole CI run took 37.1 minutes on 8 cores, above the 30 minutes aimed at, with make plots and make lambda-sweep sharing the machine for about ten minutes of it. Most of it is the 20 calibration runs, the 30 comparator samples and the four model bench runs.
