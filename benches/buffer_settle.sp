@@ -23,8 +23,8 @@ vdrv_src vdrv_s 0 pwl(0 0 1u {vdrv})
 rdrv vdrv_s vdrv 10
 cdrv vdrv 0 1n
 
-* the follower's bias filter is bypassed until the logic's reset is released at 1.1 us
-vbyp byp_s 0 pwl(0 0 1.1u 0 1.101u {vdrv})
+* the follower's bias filter is bypassed until the logic's reset is released at 1.05 us
+vbyp byp_s 0 pwl(0 0 1.05u 0 1.051u {vdrv})
 rbyp byp_s byp 200
 
 * filter node as the reset RC leaves it at lambda 1.3: reset, charge, hold, in both phases.

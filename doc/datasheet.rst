@@ -364,7 +364,7 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so each
 .. image:: lambda_sweep.png
    :alt: noise against lambda and pixel rate
 
-.. list-table:: Noise terms at slow, 3.0 V, 85 °C, code 23, lambda 1.225, input-referred (CI run)
+.. list-table:: Noise terms at slow, 3.0 V, 85 °C, code 23, lambda 1.223, input-referred (CI run of commit 3bbe702)
    :header-rows: 1
 
    * - source
@@ -373,8 +373,8 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so each
      - 95.7
    * - input follower through the reset-RC window
      - 52.8
-   * - PMOS follower, both samples
-     - 92.7
+   * - PMOS follower, both samples, without the switches' own noise
+     - 73.9
    * - clamp, kT/C
      - 47.2
    * - hold, kT/C
@@ -382,40 +382,44 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so each
    * - buffer into the ADC load
      - 103.2
    * - total
-     - 195.9
+     - 187.8
 
-The figure meets the 300 uV row and the 200 uV stretch row. The PMOS follower's term holds the thermal noise of the clamp and hold switches, which are closed while it is read, and the same noise is in the clamp and hold kT/C terms, so the estimate errs high (the hold switch gives about 51 uV of the follower term). The model's sweep at the same corner and its own code (24, lambda 1.273) gives 187 uV at 5 MS/s, 212 uV at lambda 1.0 and 161 uV at lambda 1.9, and grows from 183 to 193 uV over 1 to 10 MS/s, since only the input follower's windowed noise depends on the rate (make lambda-sweep at commit 07954c4).
+The figure meets the 300 uV row and the 200 uV stretch row. Each switch's thermal noise is counted once, in the kT/C terms. The PMOS follower's term is read from .noise with the clamp, hold and filter reset switches closed, so the bench takes their own noise out of it from ngspice's per-device noise (19.4, 50.2 and 17.2 uV of the 93.0 uV read with them in) and prints how it counted them.
+
+The estimate was checked once in time by make noise-time (doc/noise_time.md): the transistor chain at slow, code 23, with seeded equivalent noise sources sized from .noise at each block's input and the kT/C of every sampling switch, 780 dark pixels in three seeded runs. It gave 184.0 uV rms, 95% interval 175.3 to 193.7 uV, against an estimate of 187.1 uV in the same run. That run was made before the drive rail and the comparator's move onto it, and it is not repeated on the present circuit. The model's sweep (make lambda-sweep at commit 07954c4, before this change) gives 187 uV at 5 MS/s, 212 uV at lambda 1.0 and 161 uV at lambda 1.9, and grows from 183 to 193 uV over 1 to 10 MS/s.
 
 Device voltages
 ---------------
 
-The kit rates its hv devices at 3.3 V. At the fast corner the supply is 3.6 V, and every device that switches between the rails sees it. The chain bench records the largest gate and drain voltages of every transistor in the run.
+The kit rates its thick-oxide gates at 3.3 V. The followers, the buffer and the bias stay on vdda, where no device sees more than 3.0 V. Every switch driver, every level shifter and the comparator run on vdrv, at most 3.2 V, with 1 ns clock edges that keep each driver's input within 2 mV of the rail, and every device that sees the full swing has its rated length. The chain bench records the largest |VGS| and |VGD| of every transistor over its run, and the project's row gate_voltage holds the larger at 3.3 V or less at every corner.
 
-.. list-table:: Largest device voltages in the chain bench (CI run)
+.. list-table:: Largest gate voltage in the chain bench, code 25 held (CI run of commit 3bbe702)
    :header-rows: 1
 
    * - corner
-     - vdda
-     - largest Vgs
-     - largest Vgd
-     - largest Vds
+     - vdda, vdrv
+     - largest |VGS| or |VGD|
+     - device
    * - typ
-     - 3.3 V
-     - 3.37 V
-     - 3.37 V
-     - 3.37 V
+     - 3.3 V, 3.1 V
+     - 3.147 V
+     - comparator, test inverter PMOS (MTBP)
    * - fast
-     - 3.6 V
-     - 3.66 V
-     - 3.66 V
-     - 3.66 V
+     - 3.6 V, 3.2 V
+     - 3.251 V
+     - hold, switch driver PMOS (MP2)
    * - slow
-     - 3.0 V
-     - 3.08 V
-     - 3.08 V
-     - 3.08 V
+     - 3.0 V, 2.95 V
+     - 3.011 V
+     - comparator, test inverter NMOS (MTBN)
+   * - slow_cold
+     - 3.0 V, 2.95 V
+     - 3.001 V
+     - comparator, test inverter PMOS (MTBP)
 
-At 3.6 V the switch drivers, level shifters and switches that swing between the rails see the full supply plus the edge overshoot, 0.36 V above the kit's 3.3 V rating. The largest is in a driver of the lowpass switches (xdut.xcore.x163 in the extracted netlist). At ss, 3.6 V and −20 °C the largest gate-drain voltage was 3.87 V (crossings run). The specification's supply range reaches 3.6 V, so these devices run above their rating at the top of it, and no lifetime figure is claimed.
+Two cases stay above the rating and are listed as open. When the trim code changes during calibration, the level shifters' output inverters see up to 4.17 V at fast (the core alone, all five bits switching). With the comparator enabled at ss, 3.6 V and −20 °C, its output latch reaches 3.315 V. The gate voltage at the five crossings has not been recorded with the drive rail.
+
+The drive rail's regulator only sources current. The channel draws 13.2 to 17.1 uA from vdrv over the chain's pixels, and its smallest pixel average is 11.7 uA (row vdrv_source_only). The power-up benches (make powerup, run on the commit before 3bbe702 with the same circuit) ramp vdda first and then vdrv first at slow and fast. The largest forward voltage of any transistor's junction was 0.46 V, at fast. With the clocks stopped after power-up the channel draws 0.002 to 0.009 uA from vdrv, and during the ramps vdrv's source sees at most 9.7 uA returned for a moment, which the rail's decoupling takes.
 
 Crossings
 ---------

@@ -17,5 +17,16 @@ set outside [at_mean_arrival clk]
 set inputs [all_inputs -no_clocks]
 set_input_delay {*}$outside -min 0 $inputs
 set_input_delay {*}$outside -max 25 $inputs
+
+# the comparator's result is latched by the strobe at 60 ns of the 200 ns pixel and taken at the falling
+# edge (100 ns), so its budget is 60/200 of the timed period
+set_input_delay {*}$outside -max 15 [get_ports cmp]
+
+# reset is released a quarter pixel after a rising edge, away from the falling edge that clocks the code
+set_input_delay {*}$outside -max 12.5 [get_ports rst_n]
 set_output_delay {*}$outside -min 0 [all_outputs]
 set_output_delay {*}$outside -max 25 [all_outputs]
+
+# the code changes at the falling edge, half a pixel before the next dark pixel; the level shifters and the
+# bypass gates settle within 11 ns of the 100 ns, so the code's ports keep 10 of the timed 25 ns
+set_output_delay {*}$outside -max 10 [get_ports {code[*]}]

@@ -15,10 +15,11 @@ vcal_src vcal_s 0 pwl(0 0 1u 1.1)
 rcal vcal_s vcal 10
 ccal vcal 0 1n
 
-* pixel clock and reset of the logic, released half a clock after the end of the ramp, away from an edge;
-* the follower's bias filter is bypassed until then, and pixel 1 starts at the first edge after release, at 1.2 us
+* pixel clock and reset of the logic, released 50 ns after the end of the ramp, away from both clock edges,
+* since the code's flops take the falling one; the follower's bias filter is bypassed until then, and pixel 1
+* starts at the first edge after release, at 1.2 us
 vclk clk 0 pulse(0 {vddd} 0 0.5n 0.5n 99.5n 200n)
-vrst rst_n 0 pwl(0 0 1.1u 0 1.1005u {vddd})
+vrst rst_n 0 pwl(0 0 1.05u 0 1.0505u {vddd})
 
 .include $ROOT/benches/include/clocks.sp
 

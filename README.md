@@ -29,34 +29,36 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 07954c4, with an empty HOME. The core (lowpass, trim string, level shifters, clamp) was simulated from its extracted layout, capacitance only, and every other cell from its schematic with estimated wire loads. The logic ran through d_cosim. The chain and linearity benches run at code 25. doc/datasheet.rst holds the same table with the typical figures, the calibration, noise and device-voltage tables and the crossings.
+Every figure below comes from one run of .ci/run on a clean clone of commit 3bbe702, with an empty HOME. The core (lowpass, trim string, level shifters, clamp) was simulated from its extracted layout, capacitance only, and every other cell from its schematic with estimated wire loads. The logic ran through d_cosim. The chain and linearity benches run at code 25.
 
 | row | limit | worst figure | where | from |
 |---|---|---|---|---|
-| function_typ: gain after calibration, typical | 0.49 to 0.51 V/V | 0.4985 V/V | typ | extracted core |
-| gain: gain after calibration, every corner | 0.49 to 0.51 V/V | 0.4985 to 0.5058 V/V | slow (high) | extracted core |
-| gain_mismatch: 8 fixed-seed samples each at typ and slow | 0.49 to 0.51 V/V | 0.4972 to 0.5049 V/V | slow sample 5 (high) | extracted core |
-| cal_clocks | at most 64 | 16 | every corner | extracted core and logic |
-| reset_rejection: 50 mV reset shift, input-referred | at most 0.5 mV | 0.199 mV | fast (0.125 mV at typ) | extracted core |
-| crosstalk: dark after a 0.6 V pixel | at most 0.6 mV | 0.109 mV | fast | extracted core |
-| crosstalk_stretch | at most 0.12 mV | 0.109 mV | fast | extracted core |
-| inl: endpoint, 0 to 0.6 V | at most 1 % | 0.034 % | slow | extracted core |
-| noise: input-referred, 5 MS/s, estimate from .noise | at most 300 uV rms | 195.9 uV rms | slow | extracted core, estimate |
-| noise_stretch | at most 200 uV rms | 195.9 uV rms | slow | extracted core, estimate |
-| power: analog, comparator idle | at most 3.5 mW | 3.16 mW | typ | extracted core |
-| comp_offset: mean plus 3 sigma of 30 samples (3 sigma 0.91 mV) | at most 3.0 mV | 0.655 mV | typ | schematic |
-| buffer_pm: phase margin into 2 pF | at least 60 deg | 71.4 deg | fast | schematic |
-| model_gain: model against the transistor chain, same corner and code | at most 1 % | 0.032 to 0.096 % | slow (0.096 %) | model against extracted core |
-| logic_bench, logic_reset: search bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus | logic |
-| logic_route, logic_setup, logic_hold: stock OpenROAD flow, 5% derate | 0, at least 0 ns, at least 0 ns | 0, 24.08 ns, 0.156 ns | slow and fast 1.2 V libraries | routed logic |
-| lambda_cal (own row): lambda at the calibrated code | 1.2 to 1.4 | 1.250 to 1.273 | typ (low) | extracted core |
-| cal_code_inside (own row): final code | 3 to 28 | 5 to 25 | fast (5), slow (25) | extracted core |
-| buffer_gbw, buffer_startup, buffer_settle, buffer_noise_excess (own rows) | 25 MHz, 100 uV, 100 uV, 2.8 | 31.6 MHz, 10.1 uV, 1.7 uV, 1.87 | slow, slow, typ, fast | schematic |
-| span_low, span_high (core alone) | at most 1.0, at least 1.7 | 0.955, 1.881 | typ | extracted core |
+| function_typ: gain after calibration, typical | 0.49 to 0.51 V/V | 0.5001 V/V (code 16) | typ | extracted core |
+| gain: gain after calibration, every corner | 0.49 to 0.51 V/V | 0.4977 to 0.5099 V/V | slow (high, code 26) | extracted core |
+| gain_mismatch: 8 fixed-seed samples each at typ and slow | 0.49 to 0.51 V/V | 0.4986 to 0.5154 V/V, missed | slow sample 3 (code 27) | extracted core |
+| cal_clocks | at most 64 | 20 | every corner | extracted core and logic |
+| reset_rejection: 50 mV reset shift, input-referred | at most 0.5 mV | 0.182 mV | slow | extracted core |
+| crosstalk: dark after a 0.6 V pixel | at most 0.6 mV | 0.115 mV | slow | extracted core |
+| crosstalk_stretch | at most 0.12 mV | 0.115 mV | slow | extracted core |
+| inl: endpoint, 0 to 0.6 V | at most 1 % | 0.052 % | | extracted core |
+| noise: input-referred, 5 MS/s, estimate from .noise | at most 300 uV rms | 187.8 uV rms | slow | extracted core, estimate |
+| noise_stretch | at most 200 uV rms | 187.8 uV rms | slow | extracted core, estimate |
+| power: vdda and vdrv, comparator idle | at most 3.5 mW | 3.155 mW | typ (3.530 mW at fast, not judged there) | extracted core |
+| comp_offset: mean plus 3 sigma of 30 samples | at most 3.0 mV | 0.540 mV | typ | schematic |
+| buffer_pm: phase margin into 2 pF | at least 60 deg | 71.4 deg | | schematic |
+| model_gain: model against the transistor chain | at most 1 % | 0.109 % | | model against extracted core |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL in Icarus | logic |
+| logic_route, logic_setup, logic_hold: stock OpenROAD flow, 5% derate | 0, at least 0 ns, at least 0 ns | 0, −0.765 ns (missed), 0.158 ns | slow and fast 1.2 V libraries | routed logic |
+| gate_voltage (own row): largest \|VGS\| or \|VGD\| | at most 3.3 V | 3.251 V | fast, hold switch driver | extracted core |
+| vdrv_source_only (own row): smallest pixel average from vdrv | at least 0 uA | 11.7 uA | slow_cold | extracted core |
+| lambda_cal (own row) | 1.2 to 1.4 | 1.262 at the worst | | extracted core |
+| cal_code_inside (own row) | 3 to 28 | 5 to 26 | fast (5), slow (26) | extracted core |
+| buffer_gbw, buffer_startup, buffer_settle, buffer_noise_excess (own rows) | 25 MHz, 100 uV, 100 uV, 2.8 | 31.6 MHz, 9.2 uV, 74.8 uV, 1.87 | | schematic |
+| span_low, span_high (core alone) | at most 1.0, at least 1.7 | 0.955, 1.871 | typ | extracted core |
 
-Both configurations ended SIGNOFF PASS. The core's had zero DRC errors, an LVS match and its layout fault caught, and the channel's caught its two planted circuit faults and the planted logic fault. signoff/pending is empty.
+The core's configuration ended SIGNOFF PASS (DRC 0, LVS match, its layout fault caught, area 28,787 um²). The channel's configuration failed on two rows in that run, and caught its three planted faults. The setup slack came from the code's flops, which now take the falling clock edge: the flow's constraints gave the comparator's result, the reset and the code outputs the budget of a rising-edge path. The constraints were then set from the pixel's timing (the result latched at 60 of 200 ns, the reset released a quarter pixel after an edge, the code settled within the half pixel) and the calibration bench releases reset 50 ns after the supply ramp, away from both edges. The gain_mismatch miss is listed in signoff/pending: at slow the comparator trips 5 to 8 mV above its designed step in the channel, so the search ends one or two codes high.
 
-The crossings run (make crossings at commit 56ab5f3, doc/crossings.md) met every row at the five crossings except the power row at 3.6 V with ff devices (3.54 mW against 3.5 mW). The specification states power at the typical corner, which is the corner that row is judged at in CI, and the channel draws 3.54 mW at the fast corner as well. The noise against lambda and pixel rate is recorded in doc/lambda_sweep.md by make lambda-sweep.
+A whole CI run took 46.9 minutes on 8 cores. A simulated pixel of the calibration bench on the extracted core costs about 13 s of CPU at slow.
 
 ## Use
 
@@ -83,7 +85,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 
 ## Status
 
-The core (lowpass with its trim string, level shifters and clamp) is drawn in Magic Tcl and every row of the channel runs on it extracted, capacitance only. The other blocks are schematics with estimated wire loads. The behavioural model takes its parameters from block decks at each corner and matches the transistor chain within 0.1 % on gain. The search logic has its own testbench and goes through the stock OpenROAD flow. signoff/pending is empty. The noise figure is an estimate: ngspice has no periodic noise analysis, so each phase's .noise spectrum is sampled by the model, and the kT/C of each sampling capacitor is added analytically.
+The core (lowpass with its trim string, level shifters and clamp) is drawn in Magic Tcl and every row of the channel runs on it extracted, capacitance only. The other blocks are schematics with estimated wire loads. The behavioural model takes its parameters from block decks at each corner and matches the transistor chain within 0.1 % on gain. The search logic has its own testbench and goes through the stock OpenROAD flow. signoff/pending lists what is not met or not run yet: the gain_mismatch row at slow, the gate voltage at a code change and with the comparator enabled at the top of the supply range, the idle comparator's floating inputs, the PMOS follower's bias at the first decision at slow_cold, and the well-junction, crossings and noise-time runs on the present circuit. The noise figure is an estimate: ngspice has no periodic noise analysis, so each phase's .noise spectrum is sampled by the model, and the kT/C of each sampling capacitor is added analytically.
 
 ## Tools
 
@@ -94,6 +96,7 @@ ngspice 45 with the kit's OSDI models, xschem with the kit's xschemrc (PDK=ihp-s
 - doc/datasheet.rst: the datasheet.
 - doc/crossings.md: the crossings run, generated by make crossings.
 - doc/lambda_sweep.md: noise against lambda and pixel rate, generated by make lambda-sweep.
+- doc/noise_time.md: the noise estimate against a seeded time-domain run, generated by make noise-time.
 
 - doc/design_review.rst: the review of the plan and what covers each finding.
 - doc/notes/: each design failure met, with its cause and fix.
