@@ -170,7 +170,7 @@ The output of pixel n is held on out during pixel n + 1 and is sampled by the AD
 Electrical characteristics
 --------------------------
 
-All figures come from the CI run (.ci/run) on a clean clone of commit 07954c4, except the string span, which comes from the core's own configuration in the same run. Typical is the typical corner, and worst is the worst over typ, slow, fast and slow_cold where the row is judged at every corner. The corners are typ (tt, typical passives, 3.3 V, 27 °C), slow (ss, wcs passives, 3.0 V, 85 °C), fast (ff, bcs passives, 3.6 V, −20 °C) and slow_cold (ss, wcs passives, 3.0 V, −20 °C).
+The figures of this table come from the CI run (.ci/run) on a clean clone of commit 07954c4, before the drive rail, the three-pixel calibration bit and the single count of the switches' noise, except the string span, which comes from the core's own configuration in the same run. The README's results table, the calibration, noise and device-voltage sections below carry the CI run of commit 3bbe702, which this table has not yet been redone from. Typical is the typical corner, and worst is the worst over typ, slow, fast and slow_cold where the row is judged at every corner. The corners are typ (tt, typical passives, 3.3 V, 27 °C), slow (ss, wcs passives, 3.0 V, 85 °C), fast (ff, bcs passives, 3.6 V, −20 °C) and slow_cold (ss, wcs passives, 3.0 V, −20 °C).
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +320,7 @@ While the logic's reset is held, the PMOS follower's bias filter is bypassed, so
 .. image:: gain_code.png
    :alt: gain against trim code at each corner
 
-.. list-table:: Calibration in the CI run, extracted core
+.. list-table:: Calibration in the CI run of commit 3bbe702, extracted core
    :header-rows: 1
 
    * - corner
@@ -330,31 +330,33 @@ While the logic's reset is held, the PMOS follower's bias filter is bypassed, so
      - lambda
      - clocks
    * - typ
-     - 0.5042
-     - 15
-     - 0.4985
-     - 1.250
+     - 0.5005
      - 16
-   * - slow
-     - 0.4561
-     - 25
-     - 0.5058
-     - 1.273
-     - 16
-   * - fast
-     - 0.5526
-     - 5
-     - 0.5013
-     - 1.263
-     - 16
-   * - slow_cold
-     - 0.4612
-     - 23
-     - 0.4997
+     - 0.5001
      - 1.264
-     - 16
+     - 20
+   * - slow
+     - 0.4527
+     - 26
+     - 0.5099
+     - 1.306
+     - 20
+   * - fast
+     - 0.5487
+     - 5
+     - 0.4987
+     - 1.262
+     - 20
+   * - slow_cold
+     - 0.4578
+     - 23
+     - 0.4978
+     - 1.262
+     - 20
 
-The gain curves in the figure come from the behavioural model, whose parameters the model bench measures at each corner from short block decks (the followers' gains and output resistances, lambda per code, the clamp divider, the hold and window switches' injection and the buffer's gain and settling). The model's own search ends on 15, 24, 4 and 23 at typ, slow, fast and slow_cold, at most one code below the transistors' search, because the comparator decides on the stored dark level and its own offset. At that code the bench runs the transistor chain with the extracted core, and the model's gain is within 0.032 % to 0.096 % of it. The untrimmed output offset is not trimmed and not binding. It is −9.4 to −20.1 mV at code 25 over the four corners.
+At slow the search ends on code 26, where code 24 gives 0.4991 V/V and code 25 0.5054 V/V (the codes bench, fixed codes at slow, run outside CI in a worktree whose comparator was a provisional copy on vdrv). The calibration bench prints the step that each bit compares, read as the comparator stores it. In a calibration run at slow with that same provisional comparator, outside CI, the steps of bits 3 and 0 agreed with 0.6 times the fixed-code gains within 0.1 mV and bit 4 read 1.7 mV small, so the compared pixels run on the settled code. In the CI run the present comparator accepted a 306.0 mV step and rejected a 309.8 mV step at slow, 5 to 8 mV above its designed 301.2 mV, while the comparator bench alone reads −0.25 mV at slow. On mismatch sample 3 at slow the search ended on code 27 at 0.5154 V/V, outside the gain row, which is listed as open.
+
+The gain curves in the figure come from the behavioural model, whose parameters the model bench measures at each corner from short block decks (the followers' gains and output resistances, lambda per code, the clamp divider, the hold and window switches' injection and the buffer's gain and settling). The model's own search ends on 15, 24, 5 and 23 at typ, slow, fast and slow_cold, up to two codes below the transistors' search, which carries the comparator's trip in the channel. At that code the bench runs the transistor chain with the extracted core, and the model's gain is within 0.019 % to 0.109 % of it (CI run of commit 3bbe702). The untrimmed output offset is not trimmed and not binding. It is −9.4 to −20.1 mV at code 25 over the four corners.
 
 Noise
 -----
