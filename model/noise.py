@@ -52,18 +52,20 @@ vncl vcl_cl vcl 0
 vnhold sh_in cl_out 0
 vnbuf buf_in hold 0"""
 
-NOISE = """noise deck of urbcds
-.include {header}
-{circuit}
-* static phase levels, changed between the analyses; the floating sampled nodes get a noiseless bias path
-vfr fr 0 {{vdrv}}
+# static phase levels, changed between the analyses; the floating sampled nodes get a noiseless bias path
+STATIC_PHASE = """vfr fr 0 {{vdrv}}
 vfi fi 0 0
 vclk cl 0 {{vdrv}}
 vsh sh 0 {{vdrv}}
 vshr shr 0 0
 rcl cl_out vcl 1g noisy=0
 rhold hold vcl 1g noisy=0
-{captest}
+"""
+
+NOISE = """noise deck of urbcds
+.include {header}
+{circuit}
+""" + STATIC_PHASE + """{captest}
 .control
 set wr_singlescale
 set wr_vecnames

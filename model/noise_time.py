@@ -39,14 +39,7 @@ EDGE = 0.5e-9
 SPECTRA = """source spectra of urbcds
 .include {header}
 {circuit}
-vfr fr 0 {{vdrv}}
-vfi fi 0 0
-vclk cl 0 {{vdrv}}
-vsh sh 0 {{vdrv}}
-vshr shr 0 0
-rcl cl_out vcl 1g noisy=0
-rhold hold vcl 1g noisy=0
-.control
+""" + noise.STATIC_PHASE + """.control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
