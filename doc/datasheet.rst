@@ -366,7 +366,7 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so each
 .. image:: lambda_sweep.png
    :alt: noise against lambda and pixel rate
 
-.. list-table:: Noise terms at slow, 3.0 V, 85 °C, code 23, lambda 1.223, input-referred (CI run of commit 3bbe702)
+.. list-table:: Noise terms at slow, 3.0 V, 85 °C, code 23, lambda 1.223, input-referred, estimate on the extracted core and the other cells' schematics (CI run of commit 3bbe702)
    :header-rows: 1
 
    * - source
@@ -395,7 +395,7 @@ Device voltages
 
 The kit rates its thick-oxide gates at 3.3 V. The followers, the buffer and the bias stay on vdda, where no device sees more than 3.0 V. Every switch driver, every level shifter and the comparator run on vdrv, at most 3.2 V, with 1 ns clock edges that keep each driver's input within 2 mV of the rail, and every device that sees the full swing has its rated length. The chain bench records the largest |VGS| and |VGD| of every transistor over its run, and the project's row gate_voltage holds the larger at 3.3 V or less at every corner.
 
-.. list-table:: Largest gate voltage in the chain bench, code 25 held (CI run of commit 3bbe702)
+.. list-table:: Largest gate voltage in the chain bench, code 25 held, extracted core and the other cells' schematics (CI run of commit 3bbe702)
    :header-rows: 1
 
    * - corner
@@ -419,9 +419,9 @@ The kit rates its thick-oxide gates at 3.3 V. The followers, the buffer and the 
      - 3.001 V
      - comparator, test inverter PMOS (MTBP)
 
-Two cases stay above the rating and are listed as open. When the trim code changes during calibration, the level shifters' output inverters see up to 4.17 V at fast (the core alone, all five bits switching). With the comparator enabled at ss, 3.6 V and −20 °C, its output latch reaches 3.315 V. The gate voltage at the five crossings has not been recorded with the drive rail.
+Two cases stay above the rating and are listed as open. When the trim code changes during calibration, the level shifters' output inverters see up to 4.17 V at fast (the extracted core alone in a deck outside CI, all five bits switching). With the comparator enabled at ss, 3.6 V and −20 °C, its output latch reaches 3.315 V. The gate voltage at the five crossings has not been recorded with the drive rail.
 
-The drive rail's regulator only sources current. The channel draws 13.2 to 17.1 uA from vdrv over the chain's pixels, and its smallest pixel average is 11.7 uA (row vdrv_source_only). The power-up benches (make powerup, run on the commit before 3bbe702 with the same circuit) ramp vdda first and then vdrv first at slow and fast. The largest forward voltage of any transistor's junction was 0.46 V, at fast. With the clocks stopped after power-up the channel draws 0.002 to 0.009 uA from vdrv, and during the ramps vdrv's source sees at most 9.7 uA returned for a moment, which the rail's decoupling takes.
+The drive rail's regulator only sources current. The channel draws 13.2 to 17.1 uA from vdrv over the chain's pixels, and its smallest pixel average is 11.7 uA (row vdrv_source_only). The power-up benches (make powerup, run outside CI on commit 9535e2f, whose circuit 3bbe702 keeps, with the extracted core and the other cells' schematics) ramp vdda first and then vdrv first at slow and fast. The largest forward voltage of any transistor's junction was 0.46 V, at fast. With the clocks stopped after power-up the channel draws 0.002 to 0.009 uA from vdrv, and during the ramps vdrv's source sees at most 9.7 uA returned for a moment, which the rail's decoupling takes.
 
 Crossings
 ---------
