@@ -17,14 +17,15 @@ vhi hi 0 {vcl}
 rhi hi ref_hi 200
 vlo lo 0 {vcal}
 rlo lo ref_lo 200
-vtest tests 0 pulse({vdrv} 0 199n 1n 1n 199n {frame})
-rtest tests test 200
 ven ens 0 pwl(0 0 1n {vdrv} 8.4u {vdrv} 8.401u 0)
 ren ens en 200
 
-* clocks, one frame is a test pixel and the pixel that strobes it; test is high in the first
-vaz azs 0 pulse(0 {vdrv} 5n 1n 1n 44n {frame})
+* clocks, one frame is a test pixel and the pixel that strobes it; az runs in both, and the logic's test
+* window is high from the middle of the pixel before the test pixel to the middle of the test pixel
+vaz azs 0 pulse(0 {vdrv} 4.75n 1n 1n 44n 200n)
 raz azs az 200
+vtest tests 0 pulse({vdrv} 0 99.5n 1n 1n 199n {frame})
+rtest tests test 200
 vstrobe strobes 0 pulse(0 {vdrv} 256n 1n 1n 3n {frame})
 rstrobe strobes strobe 200
 
@@ -37,8 +38,6 @@ rin src inp 200
 cload inp 0 2p
 
 xcomp inp ref_hi ref_lo strobe az test en out ibias vdrv vddd vssa comp
-* the input nodes start at vcl, as after an auto-zero; while disabled they keep only their capacitors
-.ic v(xcomp.xp)={vcl} v(xcomp.xn)={vcl}
 cout out 0 10f
 
 .save v(out) i(vdrv)

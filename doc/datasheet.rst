@@ -108,10 +108,14 @@ Pins
      - in
      - vddd
      - trim code from cal_sar
-   * - test, en
+   * - test
      - in
      - vddd
-     - test pixel and comparator enable from cal_sar
+     - the comparator's test window from cal_sar (its output cmp_test), high from the falling clock edge before a test pixel to the one inside it
+   * - en
+     - in
+     - vddd
+     - comparator enable from cal_sar
    * - rst_n
      - in
      - vddd
@@ -287,7 +291,7 @@ The figures of this table come from the CI run (.ci/run) on a clean clone of com
 Calibration
 -----------
 
-While the logic's reset is held, the PMOS follower's bias filter is bypassed, so its 6 pF settles with the bias cell rather than through its 70 kOhm. After reset the logic sets code 16 and enables the comparator. Each bit takes three pixels. In the dark pixel the channel reads no signal. In the test pixel the logic raises test, the array's pixel makes the 0.6 V step, and the comparator stores the dark pixel's held output against vref on its input capacitors (az). In the third pixel the comparator strobes the test pixel's held output against the 0.3 V reference step of vcal, so the channel's untrimmed offset drops out, and the logic sets the next trial code at the falling clock edge, 100 ns before the next bit's dark pixel. Both compared pixels therefore run on the settled trial code. Gain rises with code, and the search ends on the largest code whose step does not exceed the reference. Five bits take 15 pixels after 4 settling pixels, so done rises at pixel 20 of the 64 allowed. The code is kept until the next reset.
+While the logic's reset is held, the PMOS follower's bias filter is bypassed, so its 6 pF settles with the bias cell rather than through its 70 kOhm. After reset the logic sets code 16 and enables the comparator. Each bit takes three pixels. In the dark pixel the channel reads no signal. In the test pixel the logic raises its output test to the array, whose pixel makes the 0.6 V step, and the comparator stores the dark pixel's held output against vref on its input capacitors (az). The comparator's own window, cmp_test on the channel's test pin, changes at the falling clock edges half a pixel ahead of the array's test, so it is settled through the test pixel's az and through the az and strobe of the pixel after it. The array's test follows the rising edge, and through the level shifter at slow it fell just as the next pixel's az rose 5 ns after that edge. In the third pixel the comparator strobes the test pixel's held output against the 0.3 V reference step of vcal, so the channel's untrimmed offset drops out, and the logic sets the next trial code at the falling clock edge, 100 ns before the next bit's dark pixel. Both compared pixels therefore run on the settled trial code. Gain rises with code, and the search ends on the largest code whose step does not exceed the reference. Five bits take 15 pixels after 4 settling pixels, so done rises at pixel 20 of the 64 allowed. The code is kept until the next reset.
 
 .. list-table:: Calibration schedule, in pixels after reset
    :header-rows: 1

@@ -126,8 +126,8 @@ form.
      - The chain and linearity benches reached their operating point only through ngspice's transient
        fallback.
      - moderate
-     - The floating hold node and the idle comparator's inputs start at vcl (.ic), so the operating
-       point converges at the four corners; the calibration bench and the noise command's search ramp
+     - The floating hold node starts at vcl (.ic) and the idle comparator's inputs are bled to ref_hi,
+       so the operating point converges at the four corners; the calibration bench and the noise command's search ramp
        their supplies from zero.
      - chain, inl and comp logs at the four corners
    * - L6

@@ -27,6 +27,6 @@ set_input_delay {*}$outside -max 12.5 [get_ports rst_n]
 set_output_delay {*}$outside -min 0 [all_outputs]
 set_output_delay {*}$outside -max 25 [all_outputs]
 
-# the code changes at the falling edge, half a pixel before the next dark pixel; the level shifters and the
-# bypass gates settle within 11 ns of the 100 ns, so the code's ports keep 10 of the timed 25 ns
-set_output_delay {*}$outside -max 10 [get_ports {code[*]}]
+# the code and the comparator's test window change at the falling edge, half a pixel before the next pixel;
+# the level shifters and the bypass gates settle within 11 ns of the 100 ns, so these ports keep 10 of the timed 25 ns
+set_output_delay {*}$outside -max 10 [get_ports {code[*] cmp_test}]

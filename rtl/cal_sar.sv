@@ -6,6 +6,7 @@ module cal_sar (
     input  logic       cmp,
     output logic [4:0] code,
     output logic       test,
+    output logic       cmp_test,
     output logic       en,
     output logic       done
 );
@@ -60,6 +61,16 @@ module cal_sar (
             en <= next_pixel != DONE_PIXEL;
             done <= next_pixel == DONE_PIXEL;
         end
+    end
+
+    // the comparator's test window runs from the falling edge before the test pixel to the one inside it,
+    // so that it is settled through the test pixel's az and the next pixel's az and strobe; the array's
+    // test follows the rising edge, late enough at slow to overlap the az that starts 5 ns after it
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            cmp_test <= 1'b0;
+        else
+            cmp_test <= next_test;
     end
 
     // the code changes at the falling edge of the strobing pixel, right after the strobe, so that it

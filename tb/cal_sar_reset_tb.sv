@@ -10,6 +10,7 @@ module cal_sar_reset_tb;
     logic       cmp = 1'bx;
     logic [4:0] code;
     logic       test;
+    logic       cmp_test;
     logic       en;
     logic       done;
 
@@ -21,6 +22,7 @@ module cal_sar_reset_tb;
         .cmp(cmp),
         .code(code),
         .test(test),
+        .cmp_test(cmp_test),
         .en(en),
         .done(done)
     );
@@ -33,6 +35,10 @@ module cal_sar_reset_tb;
         if ($isunknown(test)) begin
             unknowns++;
             $display("%s: test %b", moment, test);
+        end
+        if ($isunknown(cmp_test)) begin
+            unknowns++;
+            $display("%s: cmp_test %b", moment, cmp_test);
         end
         if ($isunknown(en)) begin
             unknowns++;

@@ -26,6 +26,7 @@ module cal_sar_tb;
     logic       cmp = 1'bx;
     logic [4:0] code;
     logic       test;
+    logic       cmp_test;
     logic       en;
     logic       done;
 
@@ -44,6 +45,7 @@ module cal_sar_tb;
         .cmp(cmp),
         .code(code),
         .test(test),
+        .cmp_test(cmp_test),
         .en(en),
         .done(done)
     );
@@ -82,6 +84,7 @@ module cal_sar_tb;
         string curve;
         int expected;
         int wrong_test;
+        int wrong_window;
         int wrong_en;
         int wrong_done;
         int done_pixel;
@@ -102,6 +105,7 @@ module cal_sar_tb;
                           gain16, slope * 100.0, offset * 1.0e3, expected);
 
         wrong_test = -1;
+        wrong_window = -1;
         wrong_en = -1;
         wrong_done = -1;
         done_pixel = -1;
@@ -120,13 +124,19 @@ module cal_sar_tb;
 
         for (int pixel = 0; pixel <= LAST_PIXEL; pixel++) begin
             if (pixel > 0) begin
-                #(PIXEL_NS / 2) clk = 1'b1;
+                // the comparator's window opens half a pixel ahead of the test pixel
+                #(PIXEL_NS / 4);
+                if (cmp_test !== test_expected(pixel) && wrong_window < 0)
+                    wrong_window = pixel - 1;
+                #(PIXEL_NS / 4) clk = 1'b1;
                 #(PIXEL_NS / 4);
             end
 
             // sequence
             if (test !== test_expected(pixel) && wrong_test < 0)
                 wrong_test = pixel;
+            if (cmp_test !== test_expected(pixel) && wrong_window < 0)
+                wrong_window = pixel;
             if (en !== (pixel >= FIRST_EN && pixel <= LAST_EN) && wrong_en < 0)
                 wrong_en = pixel;
             if (done !== (pixel >= DONE_PIXEL) && wrong_done < 0)
@@ -165,6 +175,8 @@ module cal_sar_tb;
             fail(curve, $sformatf("not done within %0d pixel clocks", PIXEL_LIMIT));
         if (wrong_test >= 0)
             fail(curve, $sformatf("test wrong first at pixel %0d", wrong_test));
+        if (wrong_window >= 0)
+            fail(curve, $sformatf("cmp_test wrong first at pixel %0d", wrong_window));
         if (wrong_en >= 0)
             fail(curve, $sformatf("en wrong first at pixel %0d", wrong_en));
         if (wrong_done >= 0)

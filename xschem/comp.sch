@@ -708,3 +708,15 @@ C {devices/lab_pin.sym} 2420 1970 0 1 {name=p904 lab=azr}
 C {devices/lab_pin.sym} 2380 2000 0 0 {name=p905 lab=azn}
 C {devices/lab_pin.sym} 2420 2030 0 1 {name=p906 lab=vssa}
 C {devices/lab_pin.sym} 2420 2000 0 1 {name=p907 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 640 0 0 {name=MBLP l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 610 0 1 {name=p390 lab=ref_hi}
+C {devices/lab_pin.sym} 1060 670 0 1 {name=p391 lab=xp}
+C {devices/lab_pin.sym} 1020 640 0 0 {name=p392 lab=en}
+C {devices/lab_pin.sym} 1060 640 0 1 {name=p393 lab=vdrv}
+T {idle bleed to ref_hi, about 1 MOhm, so out never sees CIN} 1010 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 640 0 0 {name=MBLN l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 610 0 1 {name=p394 lab=ref_hi}
+C {devices/lab_pin.sym} 1320 670 0 1 {name=p395 lab=xn}
+C {devices/lab_pin.sym} 1280 640 0 0 {name=p396 lab=en}
+C {devices/lab_pin.sym} 1320 640 0 1 {name=p397 lab=vdrv}
+T {matches MBLP} 1270 690 0 0 0.15 0.15 {}

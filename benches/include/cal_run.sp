@@ -35,17 +35,20 @@ cpix pix 0 0.5p
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.5n t_fall=0.5n
 ain [clk rst_n cmp] [clk_d rst_n_d cmp_d] to_logic
-asar [clk_d rst_n_d cmp_d] [code4_d code3_d code2_d code1_d code0_d test_d en_d done_d] cal_sar
+asar [clk_d rst_n_d cmp_d] [code4_d code3_d code2_d code1_d code0_d test_d cmp_test_d en_d done_d] cal_sar
 .model cal_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"] delay=100p
-aout [code4_d code3_d code2_d code1_d code0_d test_d en_d done_d] [code4_l code3_l code2_l code1_l code0_l test_l en_l done] to_analog
+aout [code4_d code3_d code2_d code1_d code0_d test_d cmp_test_d en_d done_d]
++ [code4_l code3_l code2_l code1_l code0_l test_l cmp_test_l en_l done] to_analog
 rcode4 code4_l code4 200
 rcode3 code3_l code3 200
 rcode2 code2_l code2 200
 rcode1 code1_l code1 200
 rcode0 code0_l code0 200
 rtest test_l test 200
+rcmptest cmp_test_l cmp_test 200
 ren en_l en 200
 
-xdut pix out fr fi cl shr sh strobe az vcl vref vcal iref code4 code3 code2 code1 code0 test en cmp rst_n vdda vdrv vddd 0 urbcds
+* the array takes test, and the channel's comparator its own window
+xdut pix out fr fi cl shr sh strobe az vcl vref vcal iref code4 code3 code2 code1 code0 cmp_test en cmp rst_n vdda vdrv vddd 0 urbcds
 cadc out 0 2p
 cdone done 0 10f

@@ -21,9 +21,8 @@ ccal vcal 0 1n
 * the logic's reset is released
 vrst rst_n 0 {vddd}
 
-* the hold node and the idle comparator's inputs start at vcl, as after a hold reset and an auto-zero;
-* between open switches they have no DC path, and without this the operating point fails and ngspice
-* falls back to a transient one
-.ic v(xdut.hold)=1.4 v(xdut.xcomp.xp)=1.4 v(xdut.xcomp.xn)=1.4
+* the hold node starts at vcl, as after a hold reset; between open switches it has no DC path, and without
+* this the operating point fails and ngspice falls back to a transient one
+.ic v(xdut.hold)=1.4
 
 .include $ROOT/benches/include/clocks.sp

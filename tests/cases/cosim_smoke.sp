@@ -15,11 +15,11 @@ aclk [clk rst_n cmp] [clk_logic rst_n_logic cmp_logic] to_logic
 
 * the search logic
 acal [clk_logic rst_n_logic cmp_logic]
-+ [code4_logic code3_logic code2_logic code1_logic code0_logic test_logic en_logic done_logic] cal
++ [code4_logic code3_logic code2_logic code1_logic code0_logic test_logic cmp_test_logic en_logic done_logic] cal
 .model cal d_cosim simulation="ivlng" sim_args=["build/rtl/cal_sar.vvp"] delay=100p
 
-aout [code4_logic code3_logic code2_logic code1_logic code0_logic test_logic en_logic done_logic]
-+ [code4 code3 code2 code1 code0 test en done] to_analog
+aout [code4_logic code3_logic code2_logic code1_logic code0_logic test_logic cmp_test_logic en_logic done_logic]
++ [code4 code3 code2 code1 code0 test cmp_test en done] to_analog
 
 * comparator stand-in
 * the decision is latched at the strobe, so the logic sees the code of the pixel before its edge

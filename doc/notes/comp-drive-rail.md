@@ -11,7 +11,7 @@ With en low every node is driven or held:
 | pbias | vdrv | MPP |
 | ibias | vssa | MHI, so the sink draws from ground and nothing flows from vdrv |
 | tail, tail2 | vssa, where the input pair and the second pair are off | MHT (2/0.6 um), MHT2 |
-| xp, xn | ref_hi | MRP, MRN, since azt is now NAND(azn, en) and stays high while disabled |
+| xp, xn | ref_hi | the bleeds MBLP and MBLN (held through MRP and MRN at first, which loaded the buffer output, as the idle-input note records) |
 | rnode | ref_hi | MSH |
 | ga, gb | ref_lo | MOA, MOB |
 | latch and output latch | reset | stbn high, enb clears q |
