@@ -115,7 +115,7 @@ Pins
    * - rst_n
      - in
      - vddd
-     - the logic's reset; while it is low the PMOS follower's bias filter is bypassed
+     - the logic's reset; while it is low the PMOS follower's bias filter is bypassed and its bias line is driven by the start-up copies
    * - cmp
      - out
      - vddd
@@ -287,7 +287,7 @@ The figures of this table come from the CI run (.ci/run) on a clean clone of com
 Calibration
 -----------
 
-While the logic's reset is held, the PMOS follower's bias filter is bypassed, so its 6 pF settles with the bias cell rather than through its 70 kOhm. After reset the logic sets code 16 and enables the comparator. Each bit takes three pixels. In the dark pixel the channel reads no signal. In the test pixel the logic raises test, the array's pixel makes the 0.6 V step, and the comparator stores the dark pixel's held output against vref on its input capacitors (az). In the third pixel the comparator strobes the test pixel's held output against the 0.3 V reference step of vcal, so the channel's untrimmed offset drops out, and the logic sets the next trial code at the falling clock edge, 100 ns before the next bit's dark pixel. Both compared pixels therefore run on the settled trial code. Gain rises with code, and the search ends on the largest code whose step does not exceed the reference. Five bits take 15 pixels after 4 settling pixels, so done rises at pixel 20 of the 64 allowed. The code is kept until the next reset.
+While the logic's reset is held, the PMOS follower's bias filter is bypassed, and nine copies of the bias diode branch (biasstart) are switched onto its line, so its 6 pF settles within the supply ramp rather than through its 70 kOhm. Both are switched off when reset is released, so the settled bias is that of the bias cell alone. After reset the logic sets code 16 and enables the comparator. Each bit takes three pixels. In the dark pixel the channel reads no signal. In the test pixel the logic raises test, the array's pixel makes the 0.6 V step, and the comparator stores the dark pixel's held output against vref on its input capacitors (az). In the third pixel the comparator strobes the test pixel's held output against the 0.3 V reference step of vcal, so the channel's untrimmed offset drops out, and the logic sets the next trial code at the falling clock edge, 100 ns before the next bit's dark pixel. Both compared pixels therefore run on the settled trial code. Gain rises with code, and the search ends on the largest code whose step does not exceed the reference. Five bits take 15 pixels after 4 settling pixels, so done rises at pixel 20 of the 64 allowed. The code is kept until the next reset.
 
 .. list-table:: Calibration schedule, in pixels after reset
    :header-rows: 1

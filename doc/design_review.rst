@@ -267,7 +267,8 @@ locked rows (P1 to P4).
    * - M9
      - The PMOS follower's filtered bias settled 4 to 8 us after power-up, after the first decision.
      - moderate
-     - A PMOS switch shorts the filter resistor while the logic's reset is held.
+     - A PMOS switch shorts the filter resistor while the logic's reset is held, and nine switched
+       copies of the bias diode branch drive the line with it, so the 6 pF settles within the supply ramp.
      - make startup at slow_cold and fast
    * - P1
      - The comparator's bias came from a PMOS on vdda, which would push about 10 uA into vdrv.

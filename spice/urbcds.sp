@@ -8,8 +8,9 @@ xsfp lpf_out cl_in vbp byp vdda vssa sfp
 xsh cl_out hold shr sh vcl vdrv vssa sh
 xbuf hold out out ibuf vdda vssa fcbuf
 
-* the follower's bias filter is bypassed while the logic's reset is held
+* the follower's bias filter is bypassed, and its bias line driven by start-up copies, while the logic's reset is held
 xlsbyp rst_n byp byp_b vdrv vddd vssa lvlshift
+xbiasstart iref vbp byp vdda vssa biasstart
 
 * calibration comparator on the drive rail, its reference on a line of its own that carries no clamp current
 xlstest test test_hv test_hvb vdrv vddd vssa lvlshift

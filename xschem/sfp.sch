@@ -41,8 +41,8 @@ C {devices/ipin.sym} -300 0 0 0 {name=p15 lab=vbp}
 C {devices/ipin.sym} -300 25 0 0 {name=p28 lab=byp}
 C {devices/iopin.sym} -300 50 0 0 {name=p16 lab=vdda}
 C {devices/iopin.sym} -300 100 0 0 {name=p17 lab=vssa}
-T {filter bypass while the logic's reset is held, so the 6 pF settles with the bias cell in tens of ns rather than through 70 kOhm in 4 to 8 us; 20 um, since at slow_cold its gate drive is only vbp, about 1.4 V, and 2 um left the follower 7.6% low at the first decision; its own well on vbp, since its gate swings to vdrv} 1300 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=M3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {filter bypass while the logic's reset is held, so the 6 pF follows the bias line and its start-up copies rather than settling through 70 kOhm in 4 to 8 us; 10 um is enough at slow_cold, where its gate drive is only vbp, about 1.4 V, and a wider switch puts more charge on vbpf at release; its own well on vbp, since its gate swings to vdrv} 1300 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=M3 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=p24 lab=vbp}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=p25 lab=byp}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=p26 lab=vbpf}
