@@ -239,8 +239,9 @@ locked rows (P1 to P4).
    * - M4
      - The trim switches' n-well junctions are missing from the extracted core.
      - moderate
-     - The wells are added as kit diodes to a copy of the extracted core, and chain and cal are compared
-       with and without them at slow and fast.
+     - The wells are kit diodes on the core's nets, placed by the channel's decks because signoff
+       refuses extra devices in the extracted core. Chain and cal were compared with and without them
+       at slow and fast.
      - runs recorded in the note on the core's well junctions
    * - M5
      - Rows R8 and D4 of this table were stale.

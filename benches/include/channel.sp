@@ -8,3 +8,8 @@
 .include $ROOT/build/xschem/fcbuf.spice
 .include $ROOT/build/xschem/comp.spice
 .include $ROOT/spice/urbcds.sp
+
+* the trim wells' junctions, which the core's extraction leaves out; signoff refuses extra devices in the
+* core's extracted netlist, so they are placed here on the core's nets of the instance every deck calls xdut
+.include $ROOT/benches/include/core_wells.sp
+xwells xdut.lpf_in xdut.xcore.t1 xdut.xcore.t2 xdut.xcore.t3 xdut.xcore.t4 0 core_wells
