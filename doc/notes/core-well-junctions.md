@@ -16,7 +16,7 @@ Areas and perimeters are those of the merged nwell shapes (31/0) around each byp
 
 benches/include/channel.sp places one core_wells instance on xdut.lpf_in and xdut.xcore.t1 to t4, with the substrate on ground. Every deck that includes it (cal, chain, inl, codes, waveform, startup and both power-up decks) simulates the junctions, on the extracted core and with `--schematic` alike. The model bench and the noise bench build their own decks without that include, and the core's span bench places the core alone, so these three still run without the junctions.
 
-The junctions cannot go into the core's extracted netlist. `make build/extracted/core_wells.spice` writes a copy of Magic's netlist with a core_wells instance inside `.subckt core`. Under the core's `extracted` key, signoff refuses it before any simulation with "xwells/xwell0 has 2 nodes, and ddnwpsub is not defined", also with the kit's diodes.lib in `[spice] include`. Written as kit isolbox devices with the p-well tied to the n-well, the copy is refused as "not an extraction of this cell: isolbox: 5 in the layout, 0 in the schematic". The extracted netlist must match the schematic device for device, and the schematic cannot hold the junctions because the layout's extraction has none to match them.
+The junctions cannot go into the core's extracted netlist. A copy of Magic's netlist with a core_wells instance inside `.subckt core` was tried (written by a make rule that was removed again, since nothing can use its output). Under the core's `extracted` key, signoff refuses it before any simulation with "xwells/xwell0 has 2 nodes, and ddnwpsub is not defined", also with the kit's diodes.lib in `[spice] include`. Written as kit isolbox devices with the p-well tied to the n-well, the copy is refused as "not an extraction of this cell: isolbox: 5 in the layout, 0 in the schematic". The extracted netlist must match the schematic device for device, and the schematic cannot hold the junctions because the layout's extraction has none to match them.
 
 ## Effect on the rows
 
