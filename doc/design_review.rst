@@ -218,7 +218,8 @@ locked rows (P1 to P4).
        clock edge of the strobing pixel, 100 ns before the next dark pixel, so both compared pixels run on
        the settled trial code. The comparator's high reference is a line of its own (vref). The logic
        bench's channel model reads a step small when a pixel ran on a code changed under 50 ns before
-       it, which fails the old order.
+       it, which fails the old order. The comparator's test window (cmp_test) changes at the falling
+       edges, since the rising-edge test raced the strobing pixel's az at slow and moved the trip 5 mV.
      - rows gain and gain_mismatch, logic_bench; the cal bench's step_b4_mv to step_b0_mv against the
        codes bench at slow
    * - M2
