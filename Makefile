@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 # the drawn core's schematic: its children and the hand-written level; the channel lists lvlshift as a
 # cell of its own, since the comparator's enables use it too, so its copy of the core leaves it out
-CORE_CELLS := lpf trim lvlshift clamp
+CORE_CELLS := lpf trim lvlshift gatedrive clamp
 build/core/core.spice: $(patsubst %,build/xschem/%.spice,$(CORE_CELLS)) spice/core.sp
 	mkdir -p build/core
 	cat $^ > $@

@@ -75,7 +75,8 @@ proc place {kind name x y args} {
     return [list [expr {[lindex $ab 0] - [lindex $fb 0]}] [expr {[lindex $ab 1] - [lindex $fb 1]}] {*}$fb]
 }
 
-# tracks, rails and the pins met on each
+# tracks, rails and the pins met on each; a level shifter's nodes are ordered so that each of x and xb lies
+# beside nets that move against its own disturbance
 proc track {net} {
     global tracks ybase pitch
     return [expr {$ybase + [dict get $tracks $net] * $pitch}]
@@ -169,12 +170,45 @@ proc mos {name kind w l nf x g d s} {
     return [expr {$rx2 + $gap}]
 }
 
+proc via5 {x y} {
+    rect metal5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
+# a gate driver's Miller capacitor in the row, next to its driver: the bottom plate (metal5) is the
+# driver's inner gate, the top plate its bypass gate, each brought up to its track on metal4; the
+# capacitor sits in the row because long parallel tracks between the drivers coupled one inner gate
+# into the next
+proc miller {name x top bottom} {
+    global gap
+    set size 6
+    set span [expr {$size + 1.2}]
+    place cap_cmim $name $x 0.0 w $size l $size wmax 31 lmax 31
+    set xc [expr {$x + $span / 2.0}]
+    set xb [expr {$xc - 1.5}]
+    rect metal5 [expr {$xb - 0.8}] [expr {$span - 0.4}] [expr {$xb + 0.8}] [expr {$span + 1.2}]
+    via 4 $xb [expr {$span + 1.2}]
+    vertical metal4 $xb [expr {$span + 1.2}] [track $bottom]
+    via 3 $xb [track $bottom]
+    onto $bottom $xb
+    set xt [expr {$xc + 1.5}]
+    set yt [expr {$span + 3.0}]
+    vw metal6 $xt [expr {$span / 2.0}] $yt 2.0
+    via5 $xt $yt
+    via 4 $xt $yt
+    vertical metal4 $xt $yt [track $top]
+    via 3 $xt [track $top]
+    onto $top $xt
+    return [expr {$x + $span + $gap}]
+}
+
 # floorplan
 set gap 1.6
 set pitch 0.6
 set rails [dict create vdrv -2.0 vddd -3.2 vssa -4.4]
-set nets {code inb x xb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b fi fib fid fr frb frd cl clb cld
-    vcl cl_out out rf in t1 t2 t3 t4 t5 vssa gf g4 g3 g2}
+set nets {d xb code db x inb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b mg mgb
+    fi fib fid fr frb frd cl clb cld vcl cl_out out rf in t1 t2 t3 t4 t5 vssa gf g4 g3 g2}
 set tracks [dict create]
 set i 0
 foreach net $nets { dict set tracks $net $i; incr i }
@@ -203,29 +237,41 @@ foreach bit {0 1 2 3 4} nfn {8 4 2 1 1} wn {8 8 8 8 4} nfp {32 16 8 4 2} {
     set x [mos mtp$bit sg13_hv_pmos 7.875 0.5 $nfp $x c${bit}b $b $a]
 }
 
-# level shifters
+# level shifters, each followed by the slew-limited drivers of its two bypass gates
 for {set bit 0} {$bit < 5} {incr bit} {
-    foreach net {code inb x xb} { dict set tracks ls${bit}_$net [dict get $tracks $net] }
+    foreach net {code inb x xb d db} { dict set tracks ls${bit}_$net [dict get $tracks $net] }
+    dict set tracks mg$bit [dict get $tracks mg]
+    dict set tracks mg${bit}b [dict get $tracks mgb]
     set in ls${bit}_code
     set inb ls${bit}_inb
     set xn ls${bit}_x
     set xbn ls${bit}_xb
     set codepin($bit) [expr {$x - 0.8}]
     onto $in $codepin($bit)
-    set x [mos mi2_$bit sg13_lv_nmos 0.5 0.13 1 $x $in $inb vssa]
-    set x [mos mi1_$bit sg13_lv_pmos 1 0.13 1 $x $in $inb vddd]
-    set x [mos mn1_$bit sg13_hv_nmos 5 0.6 2 $x $in $xn vssa]
-    set x [mos mn2_$bit sg13_hv_nmos 5 0.6 2 $x $inb $xbn vssa]
+    set x [mos mi2_$bit sg13_lv_nmos 0.3 1 1 $x $in $inb vssa]
+    set x [mos mi1_$bit sg13_lv_pmos 0.3 0.5 1 $x $in $inb vddd]
+    set x [mos mc_$bit sg13_hv_nmos 4 1 1 $x $inb vssa vssa]
+    set x [mos mn1_$bit sg13_hv_nmos 3 0.6 2 $x $in $xn vssa]
+    set x [mos mn2_$bit sg13_hv_nmos 3 0.6 2 $x $inb $xbn vssa]
+    set x [mos mn5_$bit sg13_hv_nmos 1 0.6 1 $x $xbn $xn vssa]
+    set x [mos mn6_$bit sg13_hv_nmos 1 0.6 1 $x $xn $xbn vssa]
     set well $x
-    set x [mos mp1_$bit sg13_hv_pmos 0.3 2 1 $x $xbn $xn vdrv]
-    set x [mos mp2_$bit sg13_hv_pmos 0.3 2 1 $x $xn $xbn vdrv]
-    set x [mos mp3_$bit sg13_hv_pmos 4 0.5 1 $x $xn c$bit vdrv]
+    set x [mos mp1_$bit sg13_hv_pmos 0.3 1.5 1 $x $xbn $xn vdrv]
+    set x [mos mp2_$bit sg13_hv_pmos 0.3 1.5 1 $x $xn $xbn vdrv]
+    set x [mos mp3_$bit sg13_hv_pmos 4 0.5 1 $x $xn ls${bit}_d vdrv]
 
     # the three vdrv wells closer than NW.b are joined
     rect nwell [expr {$well - 0.77}] -0.77 [expr {$x - $gap + 0.77}] [expr {[lindex $lastring 3] + 0.77}]
-    set x [mos mn3_$bit sg13_hv_nmos 2 0.6 1 $x $xn c$bit vssa]
-    set x [mos mp4_$bit sg13_hv_pmos 4 0.5 1 $x $xbn c${bit}b vdrv]
-    set x [mos mn4_$bit sg13_hv_nmos 2 0.6 1 $x $xbn c${bit}b vssa]
+    set x [mos mn3_$bit sg13_hv_nmos 2 0.6 1 $x $xn ls${bit}_d vssa]
+    set x [mos mp4_$bit sg13_hv_pmos 4 0.5 1 $x $xbn ls${bit}_db vdrv]
+    set x [mos mn4_$bit sg13_hv_nmos 2 0.6 1 $x $xbn ls${bit}_db vssa]
+    foreach side {{} b} {
+        set x [mos mgp1_$bit$side sg13_hv_pmos 0.5 1 1 $x ls${bit}_d$side mg$bit$side vdrv]
+        set x [mos mgn1_$bit$side sg13_hv_nmos 0.3 2 1 $x ls${bit}_d$side mg$bit$side vssa]
+        set x [mos mgp2_$bit$side sg13_hv_pmos 6 0.5 2 $x mg$bit$side c$bit$side vdrv]
+        set x [mos mgn2_$bit$side sg13_hv_nmos 6 0.6 1 $x mg$bit$side c$bit$side vssa]
+        set x [miller cm$bit$side $x c$bit$side mg$bit$side]
+    }
 }
 
 # clamp switch and its driver
@@ -236,12 +282,6 @@ set x [mos mcp2 sg13_hv_pmos 6 0.5 2 $x clb cld vdrv]
 set x [mos ms sg13_hv_nmos 10 0.6 4 $x cld vcl cl_out]
 set rowend $x
 set ytop [track g2]
-
-proc via5 {x y} {
-    rect metal5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
-    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-}
 
 # a row of cap_cmim units: top plates joined on TopMetal1 and brought down to the top net,
 # bottom plates joined on metal5

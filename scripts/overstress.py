@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORE_CHILDREN = {"lpf.spice", "trim.spice", "clamp.spice"}
+CORE_CHILDREN = {"lpf.spice", "trim.spice", "gatedrive.spice", "clamp.spice"}
 NETLISTS = [*sorted(path for path in (ROOT / "build" / "xschem").glob("*.spice") if path.name not in CORE_CHILDREN),
             ROOT / "build" / "extracted" / "core.spice", ROOT / "spice" / "urbcds.sp"]
 TOKEN = re.compile(r"""[^\s=]+=(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S+)|'[^']*'|"[^"]*"|\{[^}]*\}|\S+""")
