@@ -28,7 +28,7 @@ Block diagram
      - NMOS source follower in an isolated p-well, cascoded sink
      - 150 uA
    * - core
-     - reset RC lowpass with its rppd trim string, window and reset switches, the five level shifters of the trim code, and the clamp; drawn in Magic
+     - reset RC lowpass with its rppd trim string, window and reset switches, the five level shifters of the trim code with the bypass gates' slew-limited drivers, and the clamp; drawn in Magic
      -
    * - sfp
      - PMOS source follower in its own n-well, its source device degenerated and its bias filtered
@@ -423,7 +423,7 @@ The kit rates its thick-oxide gates at 3.3 V. The followers, the buffer and the 
      - 3.001 V
      - comparator, test inverter PMOS (MTBP)
 
-Two cases stay above the rating and are listed as open. When the trim code changes during calibration, the level shifters' output inverters see up to 4.17 V at fast (the extracted core alone in a deck outside CI, all five bits switching). With the comparator enabled at ss, 3.6 V and −20 °C, its output latch reaches 3.315 V. The gate voltage at the five crossings has not been recorded with the drive rail.
+When the trim code changes during calibration, each bypass gate is driven by its own slew-limited driver (gatedrive), a weak pre-driver into an output inverter with a 6 by 6 um MIM Miller capacitor, so a bypass gate swings in about 3.5 ns and kicks the string by 0.4 V instead of 1.2 V. The code_change bench (signoff/records.toml, the extracted core alone, 0.3 ns code edges, every change the search makes and all five bits at once) gives at most 3.292 V at fast, on bit 3's level shifter pull-down, and 3.057 V at slow_cold, where every bypass gate settles within 1% in 18.6 ns (runs outside CI on the core of the merged level shifter change). One case stays above the rating and is listed as open: with the comparator enabled at ss, 3.6 V and −20 °C, its output latch reaches 3.315 V.
 
 The drive rail's regulator only sources current. The channel draws 13.2 to 17.1 uA from vdrv over the chain's pixels, and its smallest pixel average is 11.7 uA (row vdrv_source_only). The power-up benches (make powerup, run outside CI on commit 9535e2f, whose circuit 3bbe702 keeps, with the extracted core and the other cells' schematics) ramp vdda first and then vdrv first at slow and fast. The largest forward voltage of any transistor's junction was 0.46 V, at fast. With the clocks stopped after power-up the channel draws 0.002 to 0.009 uA from vdrv, and during the ramps vdrv's source sees at most 9.7 uA returned for a moment, which the rail's decoupling takes.
 

@@ -27,4 +27,4 @@ Cross-coupled keepers alone brought the schematic at fast from 3.96 to 3.79 V, s
 In layout, the Miller capacitors were first drawn in a row right of Ccl, with the inner gates routed along the tracks. The parallel inner-gate tracks coupled one driver's falling inner gate into its neighbour, which dipped to -0.22 V (3.425 V on X228). With the code, inb, x and xb tracks side by side, x dipped to -0.13 V as xb fell beside it and inb to -0.17 V as the code fell beside it (3.36 V). The tracks are now ordered d, xb, code, db, x, inb, so each of x and xb lies beside nets that move against its disturbance, and inb got its gate capacitor (3.33 V without it, 3.30 V with 2/1 um and 3.29 V with 4/1 um). A 0.15/1 um pull-down in the input inverter failed DRC (M1.b), because the kit's cell puts its gate contact bars within 0.02 um of the source and drain pads at that width.
 
 ## Open
-The extracted core keeps 8 mV of margin at fast, on bit 3's MN2 at code falls, and its slowest bypass gate settles in 18.6 ns at slow_cold against 20 ns. The comparator's test and enable share this shifter, and its falling delay at slow_cold grew from 3.96 to 5.09 ns, while the comparator's auto-zero starts 5 ns after the pixel edge. The calibration bench has not been run with this shifter. The core grew from 368.9 to 667 um in width (54,816 um2 by signoff) because of the drivers and their capacitors.
+The extracted core keeps 8 mV of margin at fast, on bit 3's MN2 at code falls, and its slowest bypass gate settles in 18.6 ns at slow_cold against 20 ns. The comparator's test and enable share this shifter, whose falling delay at slow_cold grew from 3.96 to 5.09 ns. The comparator's test window now changes at the falling clock edges, at least 40 ns from every az and strobe edge that it gates (the comparator-trip note), so that delay no longer matters there. The calibration at slow on the extracted core with these drivers, outside CI on the working tree after the merge (signoff sim cal at slow), ended on code 24 at 0.4962 V/V. The core grew from 368.9 to 667 um in width (54,816 um2 by signoff) because of the drivers and their capacitors.
