@@ -24,6 +24,9 @@ Block diagram
    * - block
      - function
      - bias
+   * - bias
+     - current mirrors from iref for the followers, the buffer and the comparator; biasstart, nine copies of the PMOS follower's bias branch, is switched onto that line while reset is held
+     -
    * - sfn
      - NMOS source follower in an isolated p-well, cascoded sink
      - 150 uA
