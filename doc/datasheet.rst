@@ -395,7 +395,7 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so each
 
 The figure meets the 300 uV row and the 200 uV stretch row. Each switch's thermal noise is counted once, in the kT/C terms. The PMOS follower's term is read from .noise with the clamp, hold and filter reset switches closed, so the bench takes their own noise out of it from ngspice's per-device noise (19.4, 50.2 and 17.2 uV of the 93.0 uV read with them in) and prints how it counted them.
 
-The estimate was checked once in time by make noise-time (doc/noise_time.md): the transistor chain at slow, code 23, with seeded equivalent noise sources sized from .noise at each block's input and the kT/C of every sampling switch, 780 dark pixels in three seeded runs. It gave 184.0 uV rms, 95% interval 175.3 to 193.7 uV, against an estimate of 187.1 uV in the same run. That run was made before the drive rail and the comparator's move onto it, and it is not repeated on the present circuit. The model's sweep (make lambda-sweep at commit 07954c4, before this change) gives 187 uV at 5 MS/s, 212 uV at lambda 1.0 and 161 uV at lambda 1.9, and grows from 183 to 193 uV over 1 to 10 MS/s.
+The estimate was checked once in time by make noise-time (doc/noise_time.md): the transistor chain at slow, code 23, with seeded equivalent noise sources sized from .noise at each block's input and the kT/C of every sampling switch, 780 dark pixels in three seeded runs. On the drive rail (make noise-time at commit 314eb9c, with the extracted core before the bypass gates' slew-limited drivers, which do not switch while the code is held) it gave 184.5 uV rms, 95% interval 175.8 to 194.2 uV, against an estimate of 187.8 uV in the same run. Before the drive rail it had given 184.0 uV against 187.1 uV. The model's sweep (make lambda-sweep at commit 07954c4, before this change) gives 187 uV at 5 MS/s, 212 uV at lambda 1.0 and 161 uV at lambda 1.9, and grows from 183 to 193 uV over 1 to 10 MS/s.
 
 Device voltages
 ---------------

@@ -9,17 +9,17 @@ the filter input, the PMOS follower's and the buffer's noise are sources in seri
 to its .noise spectrum referred to that input, and the kT/C of the filter reset, clamp and hold switches are a
 charge on Cf after each reset and steps in series with the clamp and hold switches, drawn once a sample. The
 output was read at 56 ns of the next pixel, as the ADC reads it, and divided by the chain's gain at that code,
-0.4976 V/V.
+0.4954 V/V.
 
 | figure | value |
 |---|---|
-| rms, input-referred | 184.0 uV |
-| 95% confidence interval | 175.3 to 193.7 uV |
-| estimate of the same run | 187.1 uV |
-| time domain over estimate | 0.984 |
+| rms, input-referred | 184.5 uV |
+| 95% confidence interval | 175.8 to 194.2 uV |
+| estimate of the same run | 187.8 uV |
+| time domain over estimate | 0.983 |
 | pixels | 780 in 3 seeded runs (seeds 1000, 1001, 1002) |
 | degrees of freedom | 771 |
-| CPU time of the transients | 170 min |
+| CPU time of the transients | 153 min |
 
 The estimate's terms in the same run, input-referred:
 
@@ -27,7 +27,7 @@ The estimate's terms in the same run, input-referred:
 |---|---|
 | filter resistor, window and reset switches, both phases | 95.7 |
 | NMOS follower and its sink | 52.8 |
-| PMOS follower and its bias, both samples | 72.2 |
+| PMOS follower and its bias, both samples | 73.9 |
 | clamp kT/C | 47.2 |
 | hold kT/C | 70.5 |
 | buffer into its load | 103.2 |
