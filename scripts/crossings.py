@@ -13,6 +13,7 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
+MORE = re.compile(r"^(\w+=\S+) and (\d+) more$")
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)(?: on the \w+)?: (.*)$")
 ROW_VALUE = re.compile(rf"^({NUMBER})(?: (.*?))? \(([^()]+)\) at (\S+)$")
 
@@ -28,8 +29,13 @@ def parse_log(text, bench, corner):
         raise ValueError(f"{bench} at {corner}: {len(lines)} result lines in the log, expected one")
     body = lines[0][len(head):].strip()
 
-    figures, failure = {}, None
+    figures, failure, left = {}, None, 0
     items = body.split(", ")
+
+    # signoff's line stops after its first figures and counts the rest, which stay in the run's own log
+    more = MORE.match(items[-1])
+    if more:
+        items[-1], left = more[1], int(more[2])
     if FIGURE.match(items[0]):
         for item in items:
             match = FIGURE.match(item)
@@ -68,7 +74,7 @@ def parse_log(text, bench, corner):
             if value[4] != corner:
                 raise ValueError(f"{bench} at {corner}: row {name} is reported at {value[4]}")
         rows.append(row)
-    return {"figures": figures, "failure": failure, "rows": rows}
+    return {"figures": figures, "failure": failure, "rows": rows, "left": left}
 
 
 def read_run(folder, bench, corner):
@@ -147,6 +153,8 @@ def report(config, folder, benches, command):
             detail += ["| figure | value |", "|---|---|"]
             detail += [f"| {name} | {number(value)} |" for name, value in run["figures"].items()]
             detail.append("")
+        if run.get("left"):
+            detail += [f"signoff printed the figures above and counted {run['left']} more, which are in the run's own log.", ""]
         if run["rows"]:
             detail += ["| row | value | limit | status |", "|---|---|---|---|"]
             for row in run["rows"]:

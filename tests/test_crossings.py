@@ -63,3 +63,15 @@ def test_missing_log_is_not_a_pass(tmp_path):
     (tmp_path / f"{BENCH}.{CORNER}.log").write_text("")
     (tmp_path / f"{BENCH}.{CORNER}.rc").write_text("0\n")
     assert crossings.verdict(crossings.read_run(tmp_path, BENCH, CORNER)) == "failed"
+
+
+def test_figures_that_signoff_only_counts_are_reported_not_read():
+    line = "buffer_settle ff_bcs_lo_hot: startup_uv=1.5, settle_uv=2 and 4 more\n"
+    run = crossings.parse_log(line, BENCH, CORNER)
+    assert run["figures"] == {"startup_uv": 1.5, "settle_uv": 2.0}
+    assert run["left"] == 4
+
+
+def test_a_count_with_no_figure_before_it_is_unreadable():
+    with pytest.raises(ValueError):
+        crossings.parse_log("buffer_settle ff_bcs_lo_hot: startup_uv=1.5, and 4 more\n", BENCH, CORNER)
