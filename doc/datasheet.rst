@@ -400,14 +400,14 @@ The estimate was checked once in time by make noise-time (doc/noise_time.md): th
 Device voltages
 ---------------
 
-The kit rates its thick-oxide gates at 3.3 V. The followers, the buffer and the bias stay on vdda, where no device sees more than 3.0 V. Every switch driver, every level shifter and the comparator run on vdrv, at most 3.2 V, with 1 ns clock edges that keep each driver's input within 2 mV of the rail, and every device that sees the full swing has its rated length. The chain bench records the largest |VGS| and |VGD| of every transistor over its run, and the project's row gate_voltage holds the larger at 3.3 V or less at every corner.
+The kit rates its thick-oxide gates at 3.3 V. The followers, the buffer and the bias stay on vdda, where no device sees more than 3.0 V. Every switch driver, every level shifter and the comparator run on vdrv, at most 3.2 V, with 1 ns clock edges that keep each driver's input within 2 mV of the rail, and every device that sees the full swing has its rated length. The chain bench records the largest \|VGS\| and \|VGD\| of every transistor over its run, and the project's row gate_voltage holds the larger at 3.3 V or less at every corner.
 
 .. list-table:: Largest gate voltage in the chain bench, code 25 held, extracted core and the other cells' schematics (CI run of commit 3bbe702)
    :header-rows: 1
 
    * - corner
      - vdda, vdrv
-     - largest |VGS| or |VGD|
+     - largest \|VGS\| or \|VGD\|
      - device
    * - typ
      - 3.3 V, 3.1 V
