@@ -177,7 +177,7 @@ The output of pixel n is held on out during pixel n + 1 and is sampled by the AD
 Electrical characteristics
 --------------------------
 
-The figures of this table come from the CI run (.ci/run) on a clean clone of commit 07954c4, before the drive rail, the three-pixel calibration bit and the single count of the switches' noise, except the string span, which comes from the core's own configuration in the same run. The README's results table, the calibration, noise and device-voltage sections below carry the CI run of commit 3bbe702, which this table has not yet been redone from. Typical is the typical corner, and worst is the worst over typ, slow, fast and slow_cold where the row is judged at every corner. The corners are typ (tt, typical passives, 3.3 V, 27 °C), slow (ss, wcs passives, 3.0 V, 85 °C), fast (ff, bcs passives, 3.6 V, −20 °C) and slow_cold (ss, wcs passives, 3.0 V, −20 °C).
+The figures of this table come from the CI run (.ci/run) on a clean clone of commit fb81cc3, except the string span, which comes from the core's own configuration. Typical is the typical corner, and worst is the worst over typ, slow, fast and slow_cold where the row is judged at every corner. The corners are typ (tt, typical passives, 3.3 V, 27 °C), slow (ss, wcs passives, 3.0 V, 85 °C), fast (ff, bcs passives, 3.6 V, −20 °C) and slow_cold (ss, wcs passives, 3.0 V, −20 °C).
 
 .. list-table::
    :header-rows: 1
@@ -190,62 +190,62 @@ The figures of this table come from the CI run (.ci/run) on a clean clone of com
      - from
    * - gain after calibration, typical
      - 0.49 to 0.51 V/V
-     - 0.4985
-     - 0.4985
+     - 0.4987
+     - 0.4987
      - typ
      - extracted core
    * - gain after calibration, every corner
      - 0.49 to 0.51 V/V
-     - 0.4985
-     - 0.4985 to 0.5058
-     - slow (0.5058)
+     - 0.4987
+     - 0.4962 to 0.5017
+     - slow (0.4962)
      - extracted core
    * - gain after calibration, 8 mismatch seeds at typ and slow
      - 0.49 to 0.51 V/V
      -
-     - 0.4972 to 0.5049
-     - slow, seed 5
+     - 0.4951 to 0.5014
+     - slow, seed 8
      - extracted core
    * - calibration time
      - at most 64 pixel clocks
-     - 16
-     - 16
+     - 20
+     - 20
      - every corner
      - extracted core and logic
    * - output change for a 50 mV reset shift, input-referred
      - at most 0.5 mV
-     - 0.125 mV
-     - 0.199 mV
-     - fast
+     - 0.062 mV
+     - 0.171 mV
+     - slow
      - extracted core
    * - dark pixel after a 0.6 V pixel, input-referred
      - at most 0.6 mV (stretch 0.12 mV)
-     - 0.014 mV
-     - 0.109 mV
+     - 0.011 mV
+     - 0.107 mV
      - fast
      - extracted core
    * - integral nonlinearity, 0 to 0.6 V, endpoint
      - at most 1 % of 0.6 V
-     - 0.010 %
-     - 0.034 %
-     - slow
+     - 0.054 %
+     - 0.054 %
+     - typ
      - extracted core
    * - input-referred noise at 5 MS/s, estimate from .noise
      - at most 300 uV rms (stretch 200)
      -
-     - 195.9 uV rms
+     - 187.2 uV rms
      - slow, 3.0 V, 85 °C
      - model on block spectra, extracted core
-   * - analog power, comparator idle
+   * - analog power, vdda and vdrv, comparator idle
      - at most 3.5 mW
      - 3.16 mW
-     - 3.54 mW
+     - 3.53 mW
      - fast (not a limit)
      - extracted core
-   * - comparator offset, mean plus 3 sigma of 30 seeds (3 sigma 0.91 mV about a mean of −0.26 mV)
+   * - comparator offset, mean plus 3 sigma of 30 seeds
      - at most 3.0 mV
-     - 0.655 mV
-     - 0.655 mV
+     - 0.540 mV
+     - 0.540 mV
      - typ
      - schematic
    * - buffer phase margin into 2 pF
@@ -256,25 +256,31 @@ The figures of this table come from the CI run (.ci/run) on a clean clone of com
      - schematic
    * - model against transistors on gain, same corner and code
      - at most 1 %
-     - 0.091 %
-     - 0.032 to 0.096 %
-     - slow (0.096 %)
+     - 0.033 %
+     - 0.020 to 0.068 %
+     - slow_cold (0.068 %)
      - model against extracted core
    * - lambda at the calibrated code (own row)
      - 1.2 to 1.4
-     - 1.250
-     - 1.250 to 1.273
-     - typ (1.250)
+     - 1.262
+     - 1.235 to 1.284
+     - slow (1.235)
      - extracted core
    * - final code (own row)
      - 3 to 28
-     - 15
-     - 5 to 25
-     - fast (5)
+     - 16
+     - 6 to 24
+     - fast (6)
+     - extracted core
+   * - largest gate voltage (own row)
+     - at most 3.3 V
+     - 3.147 V
+     - 3.251 V
+     - fast
      - extracted core
    * - string span, lambda at codes 0 and 31
      - at most 1.0, at least 1.7
-     - 0.955, 1.881
+     - 0.955, 1.871
      -
      - typ
      - extracted core alone
@@ -286,7 +292,7 @@ The figures of this table come from the CI run (.ci/run) on a clean clone of com
      - logic in Icarus
    * - routing violations, setup and hold slack, 5% derate
      - 0, at least 0 ns
-     - 0, 24.08 ns, 0.156 ns
+     - 0, 9.14 ns, 0.158 ns
      -
      - slow and fast 1.2 V libraries
      - stock OpenROAD flow
@@ -327,7 +333,7 @@ While the logic's reset is held, the PMOS follower's bias filter is bypassed, an
 .. image:: gain_code.png
    :alt: gain against trim code at each corner
 
-.. list-table:: Calibration in the CI run of commit 3bbe702, extracted core
+.. list-table:: Calibration in the CI run of commit fb81cc3, extracted core
    :header-rows: 1
 
    * - corner
@@ -337,33 +343,33 @@ While the logic's reset is held, the PMOS follower's bias filter is bypassed, an
      - lambda
      - clocks
    * - typ
-     - 0.5005
+     - 0.4989
      - 16
-     - 0.5001
-     - 1.264
-     - 20
-   * - slow
-     - 0.4527
-     - 26
-     - 0.5099
-     - 1.306
-     - 20
-   * - fast
-     - 0.5487
-     - 5
      - 0.4987
      - 1.262
      - 20
+   * - slow
+     - 0.4509
+     - 24
+     - 0.4962
+     - 1.235
+     - 20
+   * - fast
+     - 0.5469
+     - 6
+     - 0.5017
+     - 1.284
+     - 20
    * - slow_cold
-     - 0.4578
+     - 0.4561
      - 23
-     - 0.4978
-     - 1.262
+     - 0.4966
+     - 1.261
      - 20
 
-At slow the search ends on code 26, where code 24 gives 0.4991 V/V and code 25 0.5054 V/V (the codes bench, fixed codes at slow, run outside CI in a worktree whose comparator was a provisional copy on vdrv). The calibration bench prints the step that each bit compares, read as the comparator stores it. In a calibration run at slow with that same provisional comparator, outside CI, the steps of bits 3 and 0 agreed with 0.6 times the fixed-code gains within 0.1 mV and bit 4 read 1.7 mV small, so the compared pixels run on the settled code. In the CI run the present comparator accepted a 306.0 mV step and rejected a 309.8 mV step at slow, 5 to 8 mV above its designed 301.2 mV, while the comparator bench alone reads −0.25 mV at slow. On mismatch sample 3 at slow the search ended on code 27 at 0.5154 V/V, outside the gain row, which is listed as open.
+The calibration bench prints the step that each bit compares, read as the comparator stores it. In the CI run every decision at the four corners fell on the right side of the designed 301.2 mV trip, the closest being a 301.07 mV step accepted at fast and a 301.71 mV step rejected at slow. Over the 16 mismatch samples the gain after trim was 0.4951 to 0.5014 V/V, on code 16 at typ and on code 24 or 25 at slow. An earlier run had tripped 5 to 8 mV high at slow, because the array's test signal, shifted to vdrv, fell just as the strobing pixel's az rose and half closed the input resets. The comparator now takes its own test window from the logic's falling-edge flops (the comparator-trip note), and a straight line through the decisions at slow puts the channel's trip at 301.18 mV.
 
-The gain curves in the figure come from the behavioural model, whose parameters the model bench measures at each corner from short block decks (the followers' gains and output resistances, lambda per code, the clamp divider, the hold and window switches' injection and the buffer's gain and settling). The model's own search ends on 15, 24, 5 and 23 at typ, slow, fast and slow_cold, up to two codes below the transistors' search, which carries the comparator's trip in the channel. At that code the bench runs the transistor chain with the extracted core, and the model's gain is within 0.019 % to 0.109 % of it (CI run of commit 3bbe702). The untrimmed output offset is not trimmed and not binding. It is −9.4 to −20.1 mV at code 25 over the four corners.
+The gain curves in the figure come from the behavioural model, whose parameters the model bench measures at each corner from short block decks (the followers' gains and output resistances, lambda per code, the clamp divider, the hold and window switches' injection and the buffer's gain and settling). The model's own search ends on 15, 24, 5 and 23 at typ, slow, fast and slow_cold, within one code of the transistors' search. At that code the bench runs the transistor chain with the extracted core, and the model's gain is within 0.020 % to 0.068 % of it (CI run of commit fb81cc3). The untrimmed output offset is not trimmed and not binding. It is −9.4 to −20.1 mV at code 25 over the four corners.
 
 Noise
 -----
@@ -373,17 +379,17 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so each
 .. image:: lambda_sweep.png
    :alt: noise against lambda and pixel rate
 
-.. list-table:: Noise terms at slow, 3.0 V, 85 °C, code 23, lambda 1.223, input-referred, estimate on the extracted core and the other cells' schematics (CI run of commit 3bbe702)
+.. list-table:: Noise terms at slow, 3.0 V, 85 °C, code 24, lambda 1.251, input-referred, estimate on the extracted core and the other cells' schematics (CI run of commit fb81cc3)
    :header-rows: 1
 
    * - source
      - uV rms
    * - filter resistor and switches, 2kT/Cf over both phases
-     - 95.7
+     - 94.7
    * - input follower through the reset-RC window
-     - 52.8
+     - 53.0
    * - PMOS follower, both samples, without the switches' own noise
-     - 73.9
+     - 73.8
    * - clamp, kT/C
      - 47.2
    * - hold, kT/C
@@ -391,9 +397,9 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so each
    * - buffer into the ADC load
      - 103.2
    * - total
-     - 187.8
+     - 187.2
 
-The figure meets the 300 uV row and the 200 uV stretch row. Each switch's thermal noise is counted once, in the kT/C terms. The PMOS follower's term is read from .noise with the clamp, hold and filter reset switches closed, so the bench takes their own noise out of it from ngspice's per-device noise (19.4, 50.2 and 17.2 uV of the 93.0 uV read with them in) and prints how it counted them.
+The figure meets the 300 uV row and the 200 uV stretch row. Each switch's thermal noise is counted once, in the kT/C terms. The PMOS follower's term is read from .noise with the clamp, hold and filter reset switches closed, so the bench takes their own noise out of it from ngspice's per-device noise (19.4, 50.3 and 17.1 uV of the 93.0 uV read with them in) and prints how it counted them.
 
 The estimate was checked once in time by make noise-time (doc/noise_time.md): the transistor chain at slow, code 23, with seeded equivalent noise sources sized from .noise at each block's input and the kT/C of every sampling switch, 780 dark pixels in three seeded runs. On the drive rail (make noise-time at commit 314eb9c, with the extracted core before the bypass gates' slew-limited drivers, which do not switch while the code is held) it gave 184.5 uV rms, 95% interval 175.8 to 194.2 uV, against an estimate of 187.8 uV in the same run. Before the drive rail it had given 184.0 uV against 187.1 uV. The model's sweep (make lambda-sweep at commit 07954c4, before this change) gives 187 uV at 5 MS/s, 212 uV at lambda 1.0 and 161 uV at lambda 1.9, and grows from 183 to 193 uV over 1 to 10 MS/s.
 
@@ -402,7 +408,7 @@ Device voltages
 
 The kit rates its thick-oxide gates at 3.3 V. The followers, the buffer and the bias stay on vdda, where no device sees more than 3.0 V. Every switch driver, every level shifter and the comparator run on vdrv, at most 3.2 V, with 1 ns clock edges that keep each driver's input within 2 mV of the rail, and every device that sees the full swing has its rated length. The chain bench records the largest \|VGS\| and \|VGD\| of every transistor over its run, and the project's row gate_voltage holds the larger at 3.3 V or less at every corner.
 
-.. list-table:: Largest gate voltage in the chain bench, code 25 held, extracted core and the other cells' schematics (CI run of commit 3bbe702)
+.. list-table:: Largest gate voltage in the chain bench, code 25 held, extracted core and the other cells' schematics (CI run of commit fb81cc3)
    :header-rows: 1
 
    * - corner
@@ -428,7 +434,7 @@ The kit rates its thick-oxide gates at 3.3 V. The followers, the buffer and the 
 
 When the trim code changes during calibration, each bypass gate is driven by its own slew-limited driver (gatedrive), a weak pre-driver into an output inverter with a 6 by 6 um MIM Miller capacitor, so a bypass gate swings in about 3.5 ns and kicks the string by 0.4 V instead of 1.2 V. The code_change bench (signoff/records.toml, the extracted core alone, 0.3 ns code edges, every change the search makes and all five bits at once) gives at most 3.292 V at fast, on bit 3's level shifter pull-down, and 3.057 V at slow_cold, where every bypass gate settles within 1% in 18.6 ns (runs outside CI on the core of the merged level shifter change). One case stays above the rating and is listed as open: with the comparator enabled at ss, 3.6 V and −20 °C, its output latch reaches 3.315 V.
 
-The drive rail's regulator only sources current. The channel draws 13.2 to 17.1 uA from vdrv over the chain's pixels, and its smallest pixel average is 11.7 uA (row vdrv_source_only). The power-up benches (make powerup, run outside CI on commit 9535e2f, whose circuit 3bbe702 keeps, with the extracted core and the other cells' schematics) ramp vdda first and then vdrv first at slow and fast. The largest forward voltage of any transistor's junction was 0.46 V, at fast. With the clocks stopped after power-up the channel draws 0.002 to 0.009 uA from vdrv, and during the ramps vdrv's source sees at most 9.7 uA returned for a moment, which the rail's decoupling takes.
+The drive rail's regulator only sources current. The channel draws 13.3 to 17.2 uA from vdrv over the chain's pixels in the CI run of commit fb81cc3, and its smallest pixel average is 11.8 uA (row vdrv_source_only). The power-up benches (make powerup, run outside CI on commit 9535e2f with the extracted core and the other cells' schematics, and not repeated since the bias start-up cell, the comparator's input bleeds and the bypass gates' drivers were added) ramp vdda first and then vdrv first at slow and fast. The largest forward voltage of any transistor's junction was 0.46 V, at fast. With the clocks stopped after power-up the channel draws 0.002 to 0.009 uA from vdrv, and during the ramps vdrv's source sees at most 9.7 uA returned for a moment, which the rail's decoupling takes.
 
 Crossings
 ---------
@@ -500,7 +506,7 @@ Calibration took 20 pixel clocks at every crossing. The buffer's phase margin wa
 Layout
 ------
 
-The core (lowpass, trim string, level shifters and clamp) is drawn in Magic Tcl. The rppd units form one interdigitated row with a dummy at each end and the binary groups placed common-centroid. Cf and Ccl are cap_cmim arrays, and the switches and shifters stand in a strip below. It passes the kit's DRC and LVS, and every row of the channel is simulated on its extracted netlist, capacitance only.
+The core (lowpass, trim string, level shifters and clamp) is drawn in Magic Tcl. The rppd units form one interdigitated row with a dummy at each end and the binary groups placed common-centroid. Cf and Ccl are cap_cmim arrays, and the switches, shifters and the bypass gates' drivers, each with its Miller capacitor beside it, stand in a strip below. The core is about 667 um wide and 54,816 um² by signoff's count (CI run of commit fb81cc3). It passes the kit's DRC and LVS, and every row of the channel is simulated on its extracted netlist, capacitance only.
 
 .. image:: layout.png
    :alt: the drawn core

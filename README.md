@@ -29,36 +29,36 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 3bbe702, with an empty HOME. The core (lowpass, trim string, level shifters, clamp) was simulated from its extracted layout, capacitance only, and every other cell from its schematic with estimated wire loads. The logic ran through d_cosim. The chain and linearity benches run at code 25.
+Every figure below comes from one run of .ci/run on a clean clone of commit fb81cc3, with an empty HOME. The core (lowpass, trim string, level shifters with the bypass gates' drivers, clamp) was simulated from its extracted layout, capacitance only, with the trim wells' junctions added by the channel's decks. Every other cell was simulated from its schematic with estimated wire loads. The logic ran through d_cosim. The chain and linearity benches run at code 25.
 
 | row | limit | worst figure | where | from |
 |---|---|---|---|---|
-| function_typ: gain after calibration, typical | 0.49 to 0.51 V/V | 0.5001 V/V (code 16) | typ | extracted core |
-| gain: gain after calibration, every corner | 0.49 to 0.51 V/V | 0.4977 to 0.5099 V/V | slow (high, code 26) | extracted core |
-| gain_mismatch: 8 fixed-seed samples each at typ and slow | 0.49 to 0.51 V/V | 0.4986 to 0.5154 V/V, missed | slow sample 3 (code 27) | extracted core |
+| function_typ: gain after calibration, typical | 0.49 to 0.51 V/V | 0.4987 V/V (code 16) | typ | extracted core |
+| gain: gain after calibration, every corner | 0.49 to 0.51 V/V | 0.4962 to 0.5017 V/V | slow (code 24) | extracted core |
+| gain_mismatch: 8 fixed-seed samples each at typ and slow | 0.49 to 0.51 V/V | 0.4951 to 0.5014 V/V | slow sample 8 (code 24) | extracted core |
 | cal_clocks | at most 64 | 20 | every corner | extracted core and logic |
-| reset_rejection: 50 mV reset shift, input-referred | at most 0.5 mV | 0.182 mV | slow | extracted core |
-| crosstalk: dark after a 0.6 V pixel | at most 0.6 mV | 0.115 mV | slow | extracted core |
-| crosstalk_stretch | at most 0.12 mV | 0.115 mV | slow | extracted core |
-| inl: endpoint, 0 to 0.6 V | at most 1 % | 0.052 % | | extracted core |
-| noise: input-referred, 5 MS/s, estimate from .noise | at most 300 uV rms | 187.8 uV rms | slow | extracted core, estimate |
-| noise_stretch | at most 200 uV rms | 187.8 uV rms | slow | extracted core, estimate |
-| power: vdda and vdrv, comparator idle | at most 3.5 mW | 3.155 mW | typ (3.530 mW at fast, not judged there) | extracted core |
+| reset_rejection: 50 mV reset shift, input-referred | at most 0.5 mV | 0.171 mV | slow | extracted core |
+| crosstalk: dark after a 0.6 V pixel | at most 0.6 mV | 0.107 mV | fast | extracted core |
+| crosstalk_stretch | at most 0.12 mV | 0.107 mV | fast | extracted core |
+| inl: endpoint, 0 to 0.6 V | at most 1 % | 0.054 % | typ | extracted core |
+| noise: input-referred, 5 MS/s, estimate from .noise | at most 300 uV rms | 187.2 uV rms | slow | extracted core, estimate |
+| noise_stretch | at most 200 uV rms | 187.2 uV rms | slow | extracted core, estimate |
+| power: vdda and vdrv, comparator idle | at most 3.5 mW | 3.156 mW | typ (3.531 mW at fast, not judged there) | extracted core |
 | comp_offset: mean plus 3 sigma of 30 samples | at most 3.0 mV | 0.540 mV | typ | schematic |
-| buffer_pm: phase margin into 2 pF | at least 60 deg | 71.4 deg | | schematic |
-| model_gain: model against the transistor chain | at most 1 % | 0.109 % | | model against extracted core |
+| buffer_pm: phase margin into 2 pF | at least 60 deg | 71.4 deg | fast | schematic |
+| model_gain: model against the transistor chain | at most 1 % | 0.068 % (0.020 to 0.068 %) | slow_cold | model against extracted core |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL in Icarus | logic |
-| logic_route, logic_setup, logic_hold: stock OpenROAD flow, 5% derate | 0, at least 0 ns, at least 0 ns | 0, −0.765 ns (missed), 0.158 ns | slow and fast 1.2 V libraries | routed logic |
+| logic_route, logic_setup, logic_hold: stock OpenROAD flow, 5% derate | 0, at least 0 ns, at least 0 ns | 0, 9.14 ns, 0.158 ns | slow and fast 1.2 V libraries | routed logic |
 | gate_voltage (own row): largest \|VGS\| or \|VGD\| | at most 3.3 V | 3.251 V | fast, hold switch driver | extracted core |
-| vdrv_source_only (own row): smallest pixel average from vdrv | at least 0 uA | 11.7 uA | slow_cold | extracted core |
-| lambda_cal (own row) | 1.2 to 1.4 | 1.262 at the worst | | extracted core |
-| cal_code_inside (own row) | 3 to 28 | 5 to 26 | fast (5), slow (26) | extracted core |
-| buffer_gbw, buffer_startup, buffer_settle, buffer_noise_excess (own rows) | 25 MHz, 100 uV, 100 uV, 2.8 | 31.6 MHz, 9.2 uV, 74.8 uV, 1.87 | | schematic |
+| vdrv_source_only (own row): smallest pixel average from vdrv | at least 0 uA | 11.8 uA | slow_cold | extracted core |
+| lambda_cal (own row) | 1.2 to 1.4 | 1.235 to 1.284 | slow, fast | extracted core |
+| cal_code_inside (own row) | 3 to 28 | 6 to 24 | fast (6), slow (24) | extracted core |
+| buffer_gbw, buffer_startup, buffer_settle, buffer_noise_excess (own rows) | 25 MHz, 100 uV, 100 uV, 2.8 | 31.6 MHz, 9.2 uV, 74.7 uV, 1.87 | | schematic |
 | span_low, span_high (core alone) | at most 1.0, at least 1.7 | 0.955, 1.871 | typ | extracted core |
 
-The core's configuration ended SIGNOFF PASS (DRC 0, LVS match, its layout fault caught, area 28,787 um²). The channel's configuration failed on two rows in that run, and caught its three planted faults. The setup slack came from the code's flops, which now take the falling clock edge: the flow's constraints gave the comparator's result, the reset and the code outputs the budget of a rising-edge path. The constraints were then set from the pixel's timing (the result latched at 60 of 200 ns, the reset released a quarter pixel after an edge, the code settled within the half pixel) and the calibration bench releases reset 50 ns after the supply ramp, away from both edges. The gain_mismatch miss is listed in signoff/pending: at slow the comparator trips 5 to 8 mV above its designed step in the channel, so the search ends one or two codes high.
+Both configurations ended SIGNOFF PASS. The core's met DRC 0, an LVS match and its span rows and caught its layout fault, at 54,816 um², twice the earlier core for the ten gate drivers and their capacitors. The channel's met its 25 specification rows and caught its three planted faults. The run took 49.5 minutes on 8 cores. A run on the commit before, whose model bench lacked the new bias start-up cell in its cell list, gave the same figures for every other row.
 
-A whole CI run took 46.9 minutes on 8 cores. A simulated pixel of the calibration bench on the extracted core costs about 13 s of CPU at slow.
+A simulated pixel of the calibration bench on the extracted core costs about 13 s of CPU at slow.
 
 ## Use
 
@@ -79,13 +79,13 @@ A whole CI run took 46.9 minutes on 8 cores. A simulated pixel of the calibratio
 | `make noise-time` | the noise estimate against a seeded time-domain run of the chain at slow, outside CI, into doc/noise_time.md |
 | `make test` | the project's tests, then `signoff run` on signoff/urbcds_core.toml and signoff/urbcds.toml |
 
-`make test` is the test command, and CI runs it through `.ci/run`, which installs the Python modules listed in requirements.txt. A whole CI run took 37.1 minutes on 8 cores, above the 30 minutes aimed at, with make plots and make lambda-sweep sharing the machine for about ten minutes of it. Most of it is the 20 calibration runs, the 30 comparator samples and the four model bench runs.
+`make test` is the test command, and CI runs it through `.ci/run`, which installs the Python modules listed in requirements.txt. A whole CI run took 49.5 minutes on 8 cores (commit fb81cc3). Most of it is the 20 calibration runs, the 30 comparator samples and the four model bench runs.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, and its last line is its verdict: only SIGNOFF PASS is signed off. The locked limits are in signoff/urbcds.limits.toml and signoff/urbcds_core.limits.toml, and the project's configurations in signoff/urbcds.toml and signoff/urbcds_core.toml. Every item not yet met stands in signoff/pending with its reason, and CI prints that list.
 
 ## Status
 
-The core (lowpass with its trim string, level shifters and clamp) is drawn in Magic Tcl and every row of the channel runs on it extracted, capacitance only. The other blocks are schematics with estimated wire loads. The behavioural model takes its parameters from block decks at each corner and matches the transistor chain within 0.1 % on gain. The search logic has its own testbench and goes through the stock OpenROAD flow. signoff/pending lists what is not met or not run yet: the gain_mismatch row at slow, the gate voltage at a code change and with the comparator enabled at the top of the supply range, the idle comparator's floating inputs, the PMOS follower's bias at the first decision at slow_cold, and the well-junction, crossings and noise-time runs on the present circuit. The noise figure is an estimate: ngspice has no periodic noise analysis, so each phase's .noise spectrum is sampled by the model, and the kT/C of each sampling capacitor is added analytically.
+The core (lowpass with its trim string, level shifters with the bypass gates' drivers, and clamp) is drawn in Magic Tcl and every row of the channel runs on it extracted, capacitance only, with the trim wells' junctions added by the decks. The other blocks are schematics with estimated wire loads. The behavioural model takes its parameters from block decks at each corner. The search logic has its own testbench and goes through the stock OpenROAD flow. signoff/pending lists what is still open: the comparator's output latch at 3.315 V when enabled at ss, 3.6 V and −20 °C, and signoff's refusal of the trim wells' junctions in the core's extracted netlist, which the decks stand in for. The noise figure is an estimate: ngspice has no periodic noise analysis, so each phase's .noise spectrum is sampled by the model, and the kT/C of each sampling capacitor is added analytically.
 
 ## Tools
 
