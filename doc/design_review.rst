@@ -120,7 +120,8 @@ form.
      - serious for the stretch row
      - vbnc comes from a 40 uA diode with 1.2 pF. Holding the bias lines with ideal sources showed that
        they carry under 0.03 mV of the crosstalk; the rest is the SFP output still settling when the
-       8 ns filter reset opens. The stretch row is met in the CI run of commit fb81cc3 (0.107 mV at fast).
+       8 ns filter reset opens. The chain, started at its operating point, read at most 0.107 mV in
+       the CI run of commit fb81cc3 (fast). After a power-up the stretch row is missed (M10).
      - chain bench, rows crosstalk and crosstalk_stretch
    * - L5
      - The chain and linearity benches reached their operating point only through ngspice's transient
@@ -197,8 +198,9 @@ Review of the signed-off channel
 
 The channel with its drawn core was run again from a clean clone, with every transistor's worst gate
 voltage taken at the fast corner and at ss, 3.6 V, -20 C, and the calibration's decisions read at slow
-(M1 to M9). One reviewer who had only the specification and the changed plan then read it against the
-locked rows (P1 to P4).
+(M1 to M9), and later with the pixel stepping at the phase starts and from zero supplies (M10). One
+reviewer who had only the specification and the changed plan then read it against the locked rows (P1
+to P4).
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +276,12 @@ locked rows (P1 to P4).
      - A PMOS switch shorts the filter resistor while the logic's reset is held, and nine switched
        copies of the bias diode branch drive the line with it, so the 6 pF settles within the supply ramp.
      - make startup at slow_cold and fast
+   * - M10
+     - A pixel stepping at each phase start fails the crosstalk row. After a power-up from zero
+       supplies the stretch row is missed.
+     - moderate
+     - The datasheet gives the pixel's timing and states crosstalk from the operating point.
+     - chain bench
    * - P1
      - The comparator's bias came from a PMOS on vdda, which would push about 10 uA into vdrv.
      - serious

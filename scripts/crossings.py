@@ -124,6 +124,7 @@ def report(config, folder, benches, command):
         "",
         "Each bench below is run once, outside CI, at the crossings of the specification's supply and temperature",
         "ranges that the four corners leave out. The core runs extracted and the other blocks on their schematics. The verdicts are signoff's own.",
+        "The chain bench starts the channel at its DC operating point, so its crosstalk verdicts hold only for a channel started there.",
         "",
         f"Run on {date} at commit {commit or 'unknown'} with `{command}`.",
         "",

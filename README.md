@@ -27,9 +27,11 @@ Every analog device is a 3.3 V sg13_hv transistor, an rppd or rhigh resistor or 
    |      --> cal_sar (SystemVerilog) --> code[4:0]
 ```
 
+The pixel must hold its reset level from 180 ns of the pixel before and its signal from 82 to 180 ns of the pixel, as the testbenches' pixel does. A pixel that changes level at the start of a phase leaves the column unsettled when fr falls, and the channel then fails the crosstalk row (datasheet, section Timing).
+
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit fb81cc3, with an empty HOME. The core (lowpass, trim string, level shifters with the bypass gates' drivers, clamp) was simulated from its extracted layout, capacitance only, with the trim wells' junctions added by the channel's decks. Every other cell was simulated from its schematic with estimated wire loads. The logic ran through d_cosim. The chain and linearity benches run at code 25.
+Every figure below comes from one run of .ci/run on a clean clone of commit fb81cc3, with an empty HOME. The core (lowpass, trim string, level shifters with the bypass gates' drivers, clamp) was simulated from its extracted layout, capacitance only, with the trim wells' junctions added by the channel's decks. Every other cell was simulated from its schematic with estimated wire loads. The logic ran through d_cosim. The chain and linearity benches run at code 25. The chain bench starts the channel at its DC operating point, so the crosstalk figures hold for a channel started there. After a power-up from zero supplies the crosstalk still meets the 0.6 mV row but misses the 0.12 mV stretch row. No bench of the project measures that case.
 
 | row | limit | worst figure | where | from |
 |---|---|---|---|---|
@@ -39,7 +41,7 @@ Every figure below comes from one run of .ci/run on a clean clone of commit fb81
 | cal_clocks | at most 64 | 20 | every corner | extracted core and logic |
 | reset_rejection: 50 mV reset shift, input-referred | at most 0.5 mV | 0.171 mV | slow | extracted core |
 | crosstalk: dark after a 0.6 V pixel | at most 0.6 mV | 0.107 mV | fast | extracted core |
-| crosstalk_stretch | at most 0.12 mV | 0.107 mV | fast | extracted core |
+| crosstalk_stretch | at most 0.12 mV | 0.107 mV from the operating point, missed after a power-up | fast | extracted core |
 | inl: endpoint, 0 to 0.6 V | at most 1 % | 0.054 % | typ | extracted core |
 | noise: input-referred, 5 MS/s, estimate from .noise | at most 300 uV rms | 187.2 uV rms | slow | extracted core, estimate |
 | noise_stretch | at most 200 uV rms | 187.2 uV rms | slow | extracted core, estimate |
@@ -56,7 +58,7 @@ Every figure below comes from one run of .ci/run on a clean clone of commit fb81
 | buffer_gbw, buffer_startup, buffer_settle, buffer_noise_excess (own rows) | 25 MHz, 100 uV, 100 uV, 2.8 | 31.6 MHz, 9.2 uV, 74.7 uV, 1.87 | | schematic |
 | span_low, span_high (core alone) | at most 1.0, at least 1.7 | 0.955, 1.871 | typ | extracted core |
 
-Both configurations ended SIGNOFF PASS. The core's met DRC 0, an LVS match and its span rows and caught its layout fault, at 54,816 um², twice the earlier core for the ten gate drivers and their capacitors. The channel's met its 25 specification rows and caught its three planted faults. The run took 49.5 minutes on 8 cores. A run on the commit before, whose model bench lacked the new bias start-up cell in its cell list, gave the same figures for every other row.
+Both configurations ended SIGNOFF PASS. The core's met DRC 0, an LVS match and its span rows and caught its layout fault, at 54,816 um², twice the earlier core for the ten gate drivers and their capacitors. The channel's met its 25 specification rows as its benches run them, the crosstalk stretch row only from the operating point, and caught its three planted faults. The run took 49.5 minutes on 8 cores. A run on the commit before, whose model bench lacked the new bias start-up cell in its cell list, gave the same figures for every other row.
 
 A simulated pixel of the calibration bench on the extracted core costs about 13 s of CPU at slow.
 
@@ -85,7 +87,14 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 
 ## Status
 
-The core (lowpass with its trim string, level shifters with the bypass gates' drivers, and clamp) is drawn in Magic Tcl and every row of the channel runs on it extracted, capacitance only, with the trim wells' junctions added by the decks. The other blocks are schematics with estimated wire loads. The behavioural model takes its parameters from block decks at each corner. The search logic has its own testbench and goes through the stock OpenROAD flow. signoff/pending lists what is still open: the comparator's output latch at 3.315 V when enabled at ss, 3.6 V and −20 °C, and signoff's refusal of the trim wells' junctions in the core's extracted netlist, which the decks stand in for. The noise figure is an estimate: ngspice has no periodic noise analysis, so each phase's .noise spectrum is sampled by the model, and the kT/C of each sampling capacitor is added analytically.
+The core (lowpass with its trim string, level shifters with the bypass gates' drivers, and clamp) is drawn in Magic Tcl and every row of the channel runs on it extracted, capacitance only, with the trim wells' junctions added by the decks. The other blocks are schematics with estimated wire loads. The behavioural model takes its parameters from block decks at each corner. The search logic has its own testbench and goes through the stock OpenROAD flow. The noise figure is an estimate: ngspice has no periodic noise analysis, so each phase's .noise spectrum is sampled by the model, and the kT/C of each sampling capacitor is added analytically.
+
+signoff/pending lists what is still open:
+
+- the comparator's output latch at 3.315 V when enabled at ss, 3.6 V and −20 °C;
+- signoff's refusal of the trim wells' junctions in the core's extracted netlist, which the decks stand in for;
+- the crosstalk stretch row after a power-up from zero supplies;
+- the drawn blocks and the strip, not built yet.
 
 ## Tools
 
